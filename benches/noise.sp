@@ -1,0 +1,20 @@
+cacao-tank noise figure across the band
+.include ../cells/lna.spice
+.include environment.spice
+
+vsupply vdd 0 {vdd}
+ireference vdd iref 100u
+xdut rfin_pad rfout_pad vdd 0 rfgnd iref lna
+
+* source and load are noiseless, so inoise is the circuit's own noise
+vsource source 0 dc 0 ac 1
+rsource source rfin_pad 50 noisy=0
+rload rfout_pad 0 50 noisy=0
+
+.control
+set filetype=ascii
+noise v(rfout_pad) vsource lin 168 2.4e9 2.4835e9
+setplot noise1
+write noise.raw inoise_spectrum
+.endc
+.end

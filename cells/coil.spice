@@ -1,0 +1,6 @@
+.subckt coil a b l=1n
+l1 a mid {l}
+
+* q of 10 at 2.44 GHz
+r1 mid b {2*3.14159265*2.44e9*l/10}
+.ends coil

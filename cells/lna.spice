@@ -1,0 +1,35 @@
+.include coil.spice
+.include lna_core.spice
+.include cascode_bias.spice
+.include output_match.spice
+
+.subckt lna rfin rfout vdd vss rfgnd iref
+
+* input match
+xcin rfin in sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xlg in gate coil l=10.8n
+xls s1 rfgnd coil l=0.2n
+
+* m1 gate resistance, rsh*wf/(3*l*nf), not extracted
+rgate gate g1 4.2
+
+* interstage coil, resonates the 0.76 pF of node x at 2.44 GHz through cr
+xlr x t coil l=6n
+
+* cascode gate wiring, not extracted
+lcasb casb_bias casb 150p
+
+xcore g1 s1 x t d2 casb iref vss lna_core
+xbias vdd casb_bias vss cascode_bias
+xmatch vdd d2 rfout output_match
+
+* estimated wire loads and mim bottom plates, removed when the core is drawn
+cwire_g1 g1 vss 15f
+cwire_s1 s1 vss 10f
+cwire_x x vss 20f
+cwire_t t vss 10f
+cwire_d2 d2 vss 20f
+cwire_casb casb vss 5f
+cbottom_cin rfin vss 100f
+cbottom_cout rfout vss 15f
+.ends lna

@@ -1,0 +1,131 @@
+"""Command line: python3 -m rfmeasure KIND [options]."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from rfmeasure import MeasureError, raw
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        print(f"error: {message}", file=sys.stderr)
+        self.print_usage(sys.stderr)
+        sys.exit(2)
+
+
+def finite(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"not a finite number: {text!r}")
+    return value
+
+
+def positive(text):
+    value = finite(text)
+    if value <= 0:
+        raise argparse.ArgumentTypeError(f"not a positive number: {text!r}")
+    return value
+
+
+def port(text):
+    if not text.isdigit() or int(text) < 1:
+        raise argparse.ArgumentTypeError(f"not a port number: {text!r}")
+    return int(text)
+
+
+def run_folder(option):
+    folder = option or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no run folder, give --dir or set SIGNOFF_DIR")
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasureError(f"{folder}: run folder does not exist")
+    return folder
+
+
+def measure_sp(folder, options):
+    from rfmeasure import sparams
+
+    if options.input_port == options.output_port:
+        raise MeasureError(f"input and output are both port {options.input_port}")
+    wide = raw.read(folder / "sp_wide.raw")
+    band = raw.read(folder / "sp_band.raw")
+    return sparams.measure(wide, band, options.input_port, options.output_port)
+
+
+def measure_noise(folder, options):
+    from rfmeasure import noise
+
+    return noise.measure(raw.read(folder / "noise.raw"), options.source_ohms)
+
+
+def measure_power(folder, options):
+    from rfmeasure import transient
+
+    return transient.measure_power(raw.read(folder / "power.raw"), options.window_ns * 1e-9, options.node_x)
+
+
+def measure_tran(folder, options):
+    from rfmeasure import transient
+
+    if options.idle is None and options.tone is None:
+        raise MeasureError("give --idle, --tone or both")
+    return transient.measure_tran(
+        raw.read(folder / "tran.raw"), options.idle, options.tone, options.frequency, options.max_step, options.output
+    )
+
+
+def build_parser():
+    parser = Parser(prog="python3 -m rfmeasure", description="Print figures from the rawfiles of a bench run.")
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    kinds = parser.add_subparsers(dest="kind", required=True, parser_class=Parser)
+
+    sp = kinds.add_parser("sp", parents=[common], help="gain, match and stability from sp_wide.raw and sp_band.raw")
+    sp.add_argument("--input-port", type=port, default=1)
+    sp.add_argument("--output-port", type=port, default=2)
+    sp.set_defaults(measure=measure_sp)
+
+    noise = kinds.add_parser("noise", parents=[common], help="band noise figure from noise.raw")
+    noise.add_argument("--source-ohms", type=positive, default=50.0)
+    noise.set_defaults(measure=measure_noise)
+
+    power = kinds.add_parser("power", parents=[common], help="supply power and bias from power.raw")
+    power.add_argument("--window-ns", type=positive, default=100.0)
+    power.add_argument("--node-x", default="v(x)", help="vector of node X (default: v(x))")
+    power.set_defaults(measure=measure_power)
+
+    tran = kinds.add_parser("tran", parents=[common], help="idle ripple and tone gain from tran.raw")
+    tran.add_argument("--idle", type=finite, nargs=2, metavar=("START", "STOP"))
+    tran.add_argument("--tone", type=finite, nargs=2, metavar=("START", "STOP"))
+    tran.add_argument("--frequency", type=positive, default=2.44e9)
+    tran.add_argument("--max-step", type=positive, default=2e-12)
+    tran.add_argument("--output", default="v(rfout)", help="vector of the output port (default: v(rfout))")
+    tran.set_defaults(measure=measure_tran)
+    return parser
+
+
+def main(arguments=None):
+    options = build_parser().parse_args(arguments)
+    try:
+        figures = options.measure(run_folder(options.dir), options)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is not finite ({value})")
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    # print every digit, so a figure at its limit is never rounded across it
+    for name, value in figures.items():
+        print(f"{name} = {float(value)!r}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
