@@ -105,8 +105,8 @@ schematic in ``signoff run signoff/lna.toml`` unless the row says otherwise.
      - rollett_k and k_min_60ghz at every corner.
    * - S2
      - Simulation of the first schematic. VGS is about 0.80 V at this current
-       density, and M2 needs 0.89 V with body effect, so CASB at 0.70 VDD puts
-       V(X) near 0.37 V.
+       density, and M2 needs 0.89 V with body effect, so CASB at 0.70 VDD would
+       put V(X) near 0.37 V.
      - medium
      - The divider sets CASB at about 0.94 VDD.
      - headroom_m1_v, headroom_m2_v, headroom_mb_v at every corner. v_x at tt.
@@ -119,8 +119,9 @@ schematic in ``signoff run signoff/lna.toml`` unless the row says otherwise.
      - s21_db, 15.9 to 16.6 dB over the corners.
    * - R1
      - The route from the new gate bypass to the fingers of M2 has inductance
-       that extraction does not give. With 100 pH and M2's 4.2 ohm of gate
-       resistance, K fell to -0.96 near 29 GHz at ff_cold.
+       that extraction does not give. A design deck of the schematic with
+       100 pH and M2's 4.2 ohm of gate resistance gave a least K of -0.42 at
+       tt and -1.37 at ff_cold over 0.1 to 60 GHz.
      - high
      - A 12 ohm poly resistor between the bypass and the gate of M2. The
        route must stay under 150 pH in the layout.

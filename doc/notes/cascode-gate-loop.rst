@@ -2,8 +2,8 @@ Cascode gate loop at 20 GHz
 ===========================
 
 The first schematic had only the 10 ohm Rdeq between the 150 pH cascode gate
-wiring and the gate of M2. The sp bench at tt gave a least Rollett K of 0.73 at
-20 GHz, so rollett_k failed.
+wiring and the gate of M2. A design deck of it in the sp bench's environment
+gave a least Rollett K of 0.73 at 20 GHz at tt, which fails rollett_k.
 
 Cause
 -----
@@ -21,8 +21,9 @@ Fix
 A 2.5 pF MIM capacitor (``xcg2``) holds the gate of M2 to VSS inside
 ``lna_core``, after Rdeq. The 150 pH and Rdeq are then outside the loop that
 the gate sees. A 0.2 pF capacitor already restored K to 1.8, and 2.5 pF was
-chosen for margin. Least K over 0.1 to 60 GHz is 3.0 at tt in the sp bench.
-The capacitor is part of the drawn core.
+chosen for margin. With the final core the sp bench gives a least K of 2.51
+from 0.1 to 20 GHz and 15.5 from 20 to 60 GHz at tt. The capacitor is part of
+the drawn core.
 
 The inductance of the route from this capacitor to the gate fingers of M2 is
 not modelled, and extraction will not give it. A 12 ohm poly resistor

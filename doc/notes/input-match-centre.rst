@@ -1,9 +1,9 @@
 Input match centre
 ==================
 
-The first schematic had Lg of 9 nH and Ls of 0.05 nH. Its sp run at tt gave
--9.6 dB of S11 at 2.400 GHz and -12.7 dB at 2.4835 GHz, so the lower band edge
-missed s11_band_typical_db.
+The first schematic had Lg of 9 nH and Ls of 0.05 nH. A design deck of it in
+the sp bench's environment gave -9.6 dB of S11 at 2.400 GHz and -12.7 dB at
+2.4835 GHz, so the lower band edge missed s11_band_typical_db.
 
 Cause
 -----

@@ -2,7 +2,8 @@ Output match gain
 =================
 
 With Ld of 5.5 nH resonating node D2 and a 0.65 pF series Cout, as the plan's
-250 ohm transformation suggests, the sp bench gave 22.5 dB of S21 at tt.
+250 ohm transformation suggests, a design deck of the schematic in the sp
+bench's environment gave 22.5 dB of S21 at tt.
 
 Cause
 -----
@@ -16,6 +17,6 @@ Fix
 ---
 
 Ld is 3.3 nH and Cout 0.72 pF, so the output tank is tuned a little below the
-band and presents a lower, partly reactive load at D2. S21 is 16.0 dB at tt and
-lies between 15.9 and 16.6 dB at the four corners. S22 is poor (about -2 dB), which no
-row of the specification bounds.
+band and presents a lower, partly reactive load at D2. S21 is 16.1 dB at tt and
+lies between 15.9 and 16.6 dB at the four corners. S22 is poor (about -2 dB),
+which no row of the specification bounds.
