@@ -2,9 +2,9 @@ cacao-tank noise figure across the band, lr left out
 .include ../cells/lna.spice
 .include environment.spice
 
-vsupply vdd 0 {vdd}
+vsupply supply 0 {vdd}
 ireference vdd iref 100u
-xdut rfin_pad rfout_pad vdd 0 rfgnd iref lna
+xdut rfin_pad rfout_pad vdd vss rfgnd iref lna
 
 vsource source 0 dc 0 ac 1
 rsource source rfin_pad 50 noisy=0

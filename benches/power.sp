@@ -3,9 +3,9 @@ cacao-tank supply power after power-up
 .include environment.spice
 
 * 100 ns ramp of supply and reference
-vsupply vdd 0 pwl(0 0 100n {vdd})
+vsupply supply 0 pwl(0 0 100n {vdd})
 ireference vdd iref pwl(0 0 100n 100u)
-xdut rfin_pad rfout_pad vdd 0 rfgnd iref lna
+xdut rfin_pad rfout_pad vdd vss rfgnd iref lna
 
 rsource rfin_pad 0 50
 rload rfout_pad 0 50

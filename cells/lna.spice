@@ -2,11 +2,14 @@
 .include lna_core.spice
 .include cascode_bias.spice
 .include output_match.spice
+.include supply_decap.spice
 
 .subckt lna rfin rfout vdd vss rfgnd iref
 
-* input match
-xcin rfin in sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* input match, bottom plate of cin on the pad side
+xcin1 in rfin sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin2 in rfin sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin3 in rfin sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xlg in gate coil l=10.8n
 xls s1 rfgnd coil l=0.2n
 
@@ -22,14 +25,17 @@ lcasb casb_bias casb 150p
 xcore g1 s1 x t d2 casb iref vss lna_core
 xbias vdd casb_bias vss cascode_bias
 xmatch vdd d2 rfout output_match
+xdecap vdd vss supply_decap
 
-* estimated wire loads and mim bottom plates, removed when the core is drawn
-cwire_g1 g1 vss 15f
-cwire_s1 s1 vss 10f
-cwire_x x vss 20f
-cwire_t t vss 10f
-cwire_d2 d2 vss 20f
-cwire_casb casb vss 5f
+* routes from the core's ports to the coils and cin, outside the core
+cwire_g1 g1 vss 10f
+cwire_s1 s1 vss 5f
+cwire_x x vss 10f
+cwire_t t vss 5f
+cwire_d2 d2 vss 10f
+cwire_casb casb vss 3f
+
+* bottom plates of cin and cout, which the kit's model leaves out
 cbottom_cin rfin vss 100f
 cbottom_cout rfout vss 15f
 .ends lna

@@ -5,34 +5,38 @@ xm1 x g1 s1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=315 nf=90
 + ad=45.675 as=46.69 pd=26.1 ps=33.68
 
 * cascode, same fingers as m1
-xm2 d2 gate2 x vss sky130_fd_pr__nfet_01v8 l=0.15 w=315 nf=90
+xm2 d2 g2 x vss sky130_fd_pr__nfet_01v8 l=0.15 w=315 nf=90
 + ad=45.675 as=46.69 pd=26.1 ps=33.68
 
-* de-q of the 150 pH gate wiring, 10 ohm
-xrdeq casb g2 sky130_fd_pr__res_generic_po w=5 l=1.04
+* de-q of the 150 pH gate wiring, 10 ohm at the generator's least length
+xrdeq casb bypass sky130_fd_pr__res_generic_po w=8 l=1.65
 
 * local gate bypass, 2.5 pF
 * the 150 pH alone resonates with cgs2 near 20 GHz, where the gate of m2 shows
 * tens of ohms of negative resistance, so the gate is held to ground here
-xcg2 g2 vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcbyp1 bypass vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcbyp2 bypass vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * 12 ohm from the bypass to the gate strap
 * damps the route inductance that extraction does not see, up to 150 pH
-xrg2 g2 gate2 sky130_fd_pr__res_generic_po w=5 l=1.245
+xrg2 bypass g2 sky130_fd_pr__res_generic_po w=6.6 l=1.65
 
-* tank capacitor, 10 pF, series resonance with lr near 0.66 GHz
-xcr1 t vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcr2 t vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcr3 t vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xcr4 t vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* tank capacitor, 10.1 pF, series resonance with lr near 0.65 GHz
+xcr1 t vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcr2 t vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcr3 t vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcr4 t vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcr5 t vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcr6 t vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * mirror, 2 fingers of m1's unit for a 1:45 ratio
 xmb iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7 nf=2
 + ad=1.015 as=2.03 pd=0.58 ps=8.16
 
-* mirror gate bypass
-xcb1 iref vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* mirror gate bypass, 2.5 pF
+xcb1 iref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcb2 iref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * feed to m1 gate, 20 kohm keeps its noise out of the match
-xrb iref g1 vss sky130_fd_pr__res_high_po w=1 l=61
+xrb iref g1 vss sky130_fd_pr__res_high_po_0p69 l=42
 .ends lna_core

@@ -1,8 +1,12 @@
 .subckt output_match vdd d2 rfout
 
-* load coil, tuned a little low so that s21 stays near 16 dB
-xld vdd d2 coil l=3.3n
+* load coil, resonates d2 at 2.44 GHz with cout and the drain capacitance
+* tuned at resonance, so that a bond in series with the coil moves s21 little
+xld vdd d2 coil l=6n
 
-* series cap, 0.72 pF
-xcout d2 rfout sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+* de-q across the coil sets s21 near 17 dB and loads the output for stability
+xrload vdd d2 sky130_fd_pr__res_generic_po w=2 l=12.4
+
+* series cap, 0.65 pF
+xcout d2 rfout sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 .ends output_match

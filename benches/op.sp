@@ -1,0 +1,42 @@
+cacao-tank operating point and headroom
+.include ../cells/lna.spice
+.include environment.spice
+
+vsupply supply 0 {vdd}
+ireference vdd iref 100u
+xdut rfin_pad rfout_pad vdd vss rfgnd iref lna
+
+rsource rfin_pad 0 50
+rload rfout_pad 0 50
+
+* replicas of m1, m2 and mb at the core's node voltages
+* the core may be an extracted netlist whose devices are renumbered, so vdsat
+* is read from these copies, which the behavioural sources bias without
+* loading the amplifier
+bm1_drain m1_drain 0 v=v(xdut.x)
+bm1_gate m1_gate 0 v=v(xdut.g1)
+bm1_source m1_source 0 v=v(xdut.s1)
+bm2_drain m2_drain 0 v=v(xdut.d2)
+bm2_gate m2_gate 0 v=v(xdut.casb)
+bmb_gate mb_gate 0 v=v(iref)
+bbody body 0 v=v(vss)
+
+xreplica_m1 m1_drain m1_gate m1_source body sky130_fd_pr__nfet_01v8 l=0.15 w=315 nf=90
++ ad=45.675 as=46.69 pd=26.1 ps=33.68
+xreplica_m2 m2_drain m2_gate m1_drain body sky130_fd_pr__nfet_01v8 l=0.15 w=315 nf=90
++ ad=45.675 as=46.69 pd=26.1 ps=33.68
+xreplica_mb mb_gate mb_gate body body sky130_fd_pr__nfet_01v8 l=0.15 w=7 nf=2
++ ad=1.015 as=2.03 pd=0.58 ps=8.16
+
+.control
+op
+let v_x = v(xdut.x) - v(vss)
+print v_x
+
+* vds - vdsat of the three devices in the signal and bias paths
+let headroom_m1_v = v(m1_drain) - v(m1_source) - @m.xreplica_m1.msky130_fd_pr__nfet_01v8[vdsat]
+let headroom_m2_v = v(m2_drain) - v(m1_drain) - @m.xreplica_m2.msky130_fd_pr__nfet_01v8[vdsat]
+let headroom_mb_v = v(mb_gate) - v(body) - @m.xreplica_mb.msky130_fd_pr__nfet_01v8[vdsat]
+print headroom_m1_v headroom_m2_v headroom_mb_v
+.endc
+.end
