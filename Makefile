@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install test signoff gate-route clean
+.PHONY: all install test signoff gate-route crossings clean
 
 all: install
 
@@ -15,14 +15,47 @@ signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # least K against the m2 gate route inductance, on a patched copy
-GATE_ROUTE := build/studies/gate_route
+ROUTE_INDUCTANCE ?= 1f,50p,100p,150p
 gate-route:
-	rm -rf $(GATE_ROUTE) && mkdir -p $(GATE_ROUTE)
-	cp -r cells benches rfmeasure signoff $(GATE_ROUTE)/
-	patch -d $(GATE_ROUTE) -p1 --quiet < studies/gate_route.patch
-	cd $(GATE_ROUTE) && for corner in tt ss_hot ss_cold ff_cold; do \
-	    signoff sim signoff/lna.toml sp --corner $$corner --at route_inductance=1f,50p,100p,150p || exit 1; \
-	done | tee ../gate_route.log
+	sh studies/study.sh --strict gate_route sp tt,ss_hot,ss_cold,ff_cold k_min,k_min_60ghz \
+	    --at route_inductance=$(ROUTE_INDUCTANCE)
+
+# variants of the design on patched copies, whose rows may fail
+STUDIES := study-no_gate_bypass study-first_input_match study-divider_070 \
+	study-release1_output study-no_supply_decap
+BONDS := --at vdd_bond=0,1n --at vss_bond=0.1n,0.3n
+.PHONY: studies $(STUDIES)
+
+study-no_gate_bypass:
+	sh studies/study.sh no_gate_bypass sp tt,ff_cold s21_db,k_min,k_min_60ghz
+
+study-first_input_match:
+	sh studies/study.sh first_input_match sp tt s21_db,s11_band_db
+
+study-divider_070:
+	sh studies/study.sh divider_070 op tt,ss_cold v_x,headroom_m1_v
+
+study-release1_output:
+	sh studies/study.sh release1_output sp tt,ff_cold s21_db,s21_vdd_bond_shift_db $(BONDS)
+
+study-no_supply_decap:
+	sh studies/study.sh no_supply_decap sp tt,ff_cold s21_db,k_min,k_min_60ghz $(BONDS)
+
+# one after another, so that a study never takes more than two cores
+studies:
+	@status=0; for target in gate-route $(STUDIES); do $(MAKE) --no-print-directory $$target || status=1; done; exit $$status
 
 clean:
 	rm -rf build .pytest_cache
+
+# crossings of the sign-off corners, run once outside CI
+CROSSINGS := tt_low_hot tt_high_cold ff_low_hot \
+	ss_lowrc_low_hot ss_lowrc_low_cold ss_lowrc_high_hot ss_lowrc_high_cold \
+	ff_highrc_low_hot ff_highrc_low_cold ff_highrc_high_hot ff_highrc_high_cold
+CROSSING_BENCHES := op sp noise power
+crossings:
+	mkdir -p build/studies
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    signoff sim studies/crossings.toml $$bench --corner $$corner || status=1; \
+	done; done > build/studies/crossings.log 2>&1; \
+	cat build/studies/crossings.log; exit $$status
