@@ -21,13 +21,16 @@ gate-route:
 	    --at route_inductance=$(ROUTE_INDUCTANCE)
 
 # variants of the design on patched copies, whose rows may fail
-STUDIES := study-no_gate_bypass study-first_input_match study-divider_070 \
-	study-release1_output study-no_supply_decap
+STUDIES := study-no_gate_bypass study-first_gate_loop study-first_input_match \
+	study-divider_070 study-release1_output study-no_supply_decap study-undamped_decap
 BONDS := --at vdd_bond=0,1n --at vss_bond=0.1n,0.3n
 .PHONY: studies $(STUDIES)
 
 study-no_gate_bypass:
 	sh studies/study.sh no_gate_bypass sp tt,ff_cold s21_db,k_min,k_min_60ghz
+
+study-first_gate_loop:
+	sh studies/study.sh first_gate_loop sp tt,ff_cold s21_db,k_min,k_min_60ghz --at vdd_bond=0 --at vss_bond=0
 
 study-first_input_match:
 	sh studies/study.sh first_input_match sp tt s21_db,s11_band_db
@@ -40,6 +43,9 @@ study-release1_output:
 
 study-no_supply_decap:
 	sh studies/study.sh no_supply_decap sp tt,ff_cold s21_db,k_min,k_min_60ghz $(BONDS)
+
+study-undamped_decap:
+	sh studies/study.sh undamped_decap sp tt,ff_cold s21_db,k_min,k_min_60ghz $(BONDS)
 
 # one after another, so that a study never takes more than two cores
 studies:
