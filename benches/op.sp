@@ -31,7 +31,10 @@ xreplica_mb mb_gate mb_gate body body sky130_fd_pr__nfet_01v8 l=0.15 w=7 nf=2
 .control
 op
 let v_x = v(xdut.x) - v(vss)
-print v_x
+let v_casb = v(xdut.casb) - v(vss)
+let v_iref = v(iref) - v(vss)
+let vgs_m2_v = v(xdut.casb) - v(xdut.x)
+print v_x v_casb v_iref vgs_m2_v
 
 * vds - vdsat of the three devices in the signal and bias paths
 let headroom_m1_v = v(m1_drain) - v(m1_source) - @m.xreplica_m1.msky130_fd_pr__nfet_01v8[vdsat]
