@@ -3,7 +3,7 @@ Output match
 
 The output tank is tuned to resonance at 2.44 GHz, and a 300 ohm poly
 resistor across Ld sets the gain and loads the output. Ld is 6 nH and Cout
-0.65 pF. S21 is about 17 dB and S22 about -15 dB at tt.
+0.65 pF. S21 is about 17 dB at tt.
 
 Cause
 -----
