@@ -23,6 +23,5 @@ Fix
 
 At resonance S21 has no first-order dependence on the inductance, so a bond in
 series with Ld moves it little, and the 300 ohm (``xrload``) takes the gain to
-about 17 dB. The load also raises K at low frequency from about 2 to above 4
-with ideal supplies. The noise of the resistor is referred through the full
+about 17 dB. The noise of the resistor is referred through the full
 gain of the amplifier and adds no visible noise figure.
