@@ -11,7 +11,7 @@ install:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # least K against the m2 gate route inductance, on a patched copy
@@ -65,3 +65,15 @@ crossings:
 	    signoff sim studies/crossings.toml $$bench --corner $$corner || status=1; \
 	done; done > build/studies/crossings.log 2>&1; \
 	cat build/studies/crossings.log; exit $$status
+
+# drawn lna_core, from the kit's device generators
+.PHONY: layout layout-plot
+layout:
+	mkdir -p build/layout && rm -f build/layout/lna_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lna_core.tcl \
+	    < /dev/null > build/layout/magic.log 2>&1
+	@grep "gate route" build/layout/magic.log
+	@test -s build/layout/lna_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+layout-plot: layout
+	$(or $(PYTHON_EXE),python3) layout/plot.py
