@@ -10,8 +10,8 @@
 xcin1 in rfin sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcin2 in rfin sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcin3 in rfin sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xlg in gate coil l=10.8n
-xls s1 rfgnd coil l=0.2n
+xlg in gate coil l=9.9n
+xls s1 rfgnd coil l=0.3n
 
 * m1 gate resistance, rsh*wf/(3*l*nf), not extracted
 rgate gate g1 4.2
