@@ -6,12 +6,14 @@
 
 .subckt lna rfin rfout vdd vss rfgnd iref
 
-* input match, bottom plate of cin on the pad side
-xcin1 in rfin sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xcin2 in rfin sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xcin3 in rfin sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xlg in gate coil l=9.9n
-xls s1 rfgnd coil l=0.3n
+* input match
+* cin follows lg, so that its bottom plate hangs behind the coil and not on
+* the pad, where it coupled the ports through vss above 20 GHz
+xlg rfin in coil l=8n
+xcin1 gate in sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin2 gate in sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin3 gate in sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xls s1 rfgnd coil l=0.5n
 
 * m1 gate resistance, rsh*wf/(3*l*nf), not extracted
 rgate gate g1 4.2
@@ -36,6 +38,6 @@ cwire_d2 d2 vss 10f
 cwire_casb casb vss 3f
 
 * bottom plates of cin and cout, which the kit's model leaves out
-cbottom_cin rfin vss 100f
+cbottom_cin in vss 100f
 cbottom_cout rfout vss 15f
 .ends lna
