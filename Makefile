@@ -22,7 +22,8 @@ gate-route:
 
 # variants of the design on patched copies, whose rows may fail
 STUDIES := study-no_gate_bypass study-first_gate_loop study-first_input_match \
-	study-divider_070 study-release1_output study-no_supply_decap study-undamped_decap
+	study-release1_input study-divider_070 study-release1_output study-no_supply_decap \
+	study-undamped_decap study-small_decap
 BONDS := --at vdd_bond=0,1n --at vss_bond=0.1n,0.3n
 .PHONY: studies $(STUDIES)
 
@@ -35,6 +36,9 @@ study-first_gate_loop:
 study-first_input_match:
 	sh studies/study.sh first_input_match sp tt s21_db,s11_band_db
 
+study-release1_input: layout
+	sh studies/study.sh --extracted release1_input sp tt,ss_cold s21_db,s11_band_db,k_min
+
 study-divider_070:
 	sh studies/study.sh divider_070 op tt,ss_cold v_x,headroom_m1_v
 
@@ -46,6 +50,9 @@ study-no_supply_decap:
 
 study-undamped_decap:
 	sh studies/study.sh undamped_decap sp tt,ff_cold s21_db,k_min,k_min_60ghz $(BONDS)
+
+study-small_decap: layout
+	sh studies/study.sh --extracted small_decap sp tt,ss_cold s21_db,k_min $(BONDS)
 
 # one after another, so that a study never takes more than two cores
 studies:

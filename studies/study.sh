@@ -2,10 +2,15 @@
 set -u
 
 strict=no
-if [ "$1" = --strict ]; then
-    strict=yes
+netlist=--schematic
+while :; do
+    case $1 in
+        --strict) strict=yes ;;
+        --extracted) netlist= ;;
+        *) break ;;
+    esac
     shift
-fi
+done
 name=$1
 bench=$2
 corners=$3
@@ -22,13 +27,19 @@ tar -cf - --exclude=./build --exclude=./.git --exclude=./.pytest_cache --exclude
     tar -xf - -C "$copy" || exit 1
 patch -d "$copy" -p1 --quiet --forward --no-backup-if-mismatch < "studies/$name.patch" || exit 1
 
+# the drawn core, for a study on the extracted netlist
+if [ -z "$netlist" ]; then
+    mkdir -p "$copy/build/layout" || exit 1
+    cp build/layout/lna_core.gds "$copy/build/layout/" || exit 1
+fi
+
 # one run of signoff sim a corner
 status=0
 for corner in $(echo "$corners" | tr , ' '); do
     output=$copy/build/sim.$corner.out
     mkdir -p "$copy/build"
-    echo "\$ signoff sim signoff/lna.toml $bench -j 2 --corner $corner --schematic $*" >> "$log"
-    (cd "$copy" && signoff sim signoff/lna.toml "$bench" -j 2 --corner "$corner" --schematic "$@") > "$output" 2>&1
+    echo "\$ signoff sim signoff/lna.toml $bench -j 2 --corner $corner $netlist $*" >> "$log"
+    (cd "$copy" && signoff sim signoff/lna.toml "$bench" -j 2 --corner "$corner" $netlist "$@") > "$output" 2>&1
     code=$?
     cat "$output" >> "$log"
 
