@@ -66,7 +66,7 @@ CROSSINGS := tt_low_hot tt_high_cold ff_low_hot \
 	ss_lowrc_low_hot ss_lowrc_low_cold ss_lowrc_high_hot ss_lowrc_high_cold \
 	ff_highrc_low_hot ff_highrc_low_cold ff_highrc_high_hot ff_highrc_high_cold
 CROSSING_BENCHES := op sp noise power
-crossings:
+crossings: layout
 	mkdir -p build/studies
 	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	    signoff sim studies/crossings.toml $$bench --corner $$corner || status=1; \

@@ -13,10 +13,15 @@ xlg rfin in coil l=8n
 xcin1 gate in sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcin2 gate in sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcin3 gate in sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xls s1 rfgnd coil l=0.5n
+xls s1_lead rfgnd coil l=0.5n
 
-* m1 gate resistance, rsh*wf/(3*l*nf), not extracted
-rgate gate g1 4.2
+* m1 gate resistance from the drawn core, not extracted
+* each finger is contacted at one end, rsh*wf/(3*l*nf) of 4.2 ohm, and the two
+* metal 1 gate bars are fed from their left end, which adds about 1.8 ohm
+rgate gate g1 6
+
+* s1 strap and its metal 3 lead, not extracted
+rstrap_s1 s1 s1_lead 0.15
 
 * interstage coil, resonates the 0.76 pF of node x at 2.44 GHz through cr
 xlr x t coil l=6n
