@@ -1,12 +1,16 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the
-requirements and the plan. A second review of the plan added the RFGND case
-(C1). Simulation of the first schematic then changed the plan in three places
-(S1 to S3), and those changes had the same kind of review (R1 to R3). Each
-finding below names the test or run that covers it. Figures come from the
-schematic in ``signoff run signoff/lna.toml`` unless the row says otherwise.
+The architecture and its first estimates were reviewed before design work by
+reviewers who had only the requirements and the architecture (rows 1 to 9).
+A second review added the RFGND case (C1). Simulation of the first schematic
+changed the design in three places (S1 to S3), and those changes had the same
+kind of review (R1 to R3). The first release was then run in conditions that
+its benches left out, and the layout of the core was reviewed before it was
+drawn (P1 to P4 and L1 to L5). Simulation of the drawn core changed the input
+network and the output match (S4 to S6). Each finding names the test or run
+that covers it. Figures come from the extracted core in
+``signoff run signoff/lna.toml`` unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -30,15 +34,15 @@ schematic in ``signoff run signoff/lna.toml`` unless the row says otherwise.
        prints i_m1_ma and v_x. test_mirror_ratio.
    * - 2
      - The gain budget was about 10 dB below what the input match gives, so
-       the planned fault (divider tapped low) moved S21 by only 2 to 4 dB and
-       passed s21_db.
+       the first planted fault (divider tapped low) moved S21 by only 2 to 4 dB
+       and passed s21_db.
      - high
      - S21 is set near 16 dB by the output tank (see S3). The planted fault
        exchanges the two divider resistors, which cuts off the cascode.
      - The fault entry on spec:s21_db, caught. headroom_m1_v at every corner.
    * - 3
      - The specification asks for two planted circuit faults, one of which
-       moves a figure of the model. The plan had one.
+       moves a figure of the model. The first estimates had one.
      - medium
      - A second circuit fault, which the model's block simulations cannot
        follow, comes with the model in the third release.

@@ -1,0 +1,52 @@
+Corner crossings
+================
+
+The four sign-off corners pair slow process with low supply and high passives,
+and fast process with high supply, cold and low passives. ``make crossings``
+runs the op, sp, noise and power benches once on the extracted core at the
+crossings that the ranges allow, from ``studies/crossings.toml``, which adds
+these corners to the models configuration and judges every row there. The
+tran bench is left out, because the power bench shows the same power-up and
+the sp bench the small-signal gain. The target fails when any run or row
+fails. Its last run exited non-zero on one row, listed below.
+
+=====================  =======  =====  ====  =====  ====  =====  ======  =====  =====
+Crossing               Process  VDD    Temp  R, C   S21   S11    NF      K      K, 20
+                                (V)    (C)          (dB)  (dB)   (dB)           to 60
+                                                    min   max    max     min    GHz min
+=====================  =======  =====  ====  =====  ====  =====  ======  =====  =====
+tt_low_hot             tt       1.62   85    typ    13.2  -13.2  2.60    1.46   1.02
+tt_high_cold           tt       1.98   -40   typ    14.2  -15.9  1.67    1.44   1.02
+ff_low_hot             ff       1.62   85    low    12.6  -12.6  2.55    1.53   1.02
+ss_lowrc_low_hot       ss       1.62   85    low    12.7  -13.1  2.67    1.42   1.01
+ss_lowrc_low_cold      ss       1.62   -40   low    12.8  -14.3  1.81    1.44   1.01
+ss_lowrc_high_hot      ss       1.98   85    low    13.2  -13.7  2.56    1.43   1.02
+ss_lowrc_high_cold     ss       1.98   -40   low    13.4  -15.3  1.72    1.43   1.02
+ff_highrc_low_hot      ff       1.62   85    high   13.6  -12.9  2.53    1.51   1.02
+ff_highrc_low_cold     ff       1.62   -40   high   14.1  -14.2  1.71    1.48   1.02
+ff_highrc_high_hot     ff       1.98   85    high   14.5  -14.1  2.38    1.48   1.02
+ff_highrc_high_cold    ff       1.98   -40   high   15.0  -16.3  1.61    1.44   1.02
+=====================  =======  =====  ====  =====  ====  =====  ======  =====  =====
+
+Each figure is the worst over the nominal bench and every RFGND return and
+supply bond of the rows. The change of S21 with the VDD bond stays at 0.81 dB
+or less, and the least headroom is 0.52 V for M1, 0.76 V for M2 and 0.64 V for
+Mb.
+
+===================  ================  ======================
+Crossing             Power (mW)        Worst of 16 mismatch
+                                       samples (mW)
+===================  ================  ======================
+tt_low_hot           7.18              7.68
+tt_high_cold         10.1              10.9
+ss_lowrc_high_hot    10.0              10.7
+ff_highrc_high_hot   11.5              12.2
+ff_highrc_high_cold  10.9              11.8
+===================  ================  ======================
+
+The one row missed is power_mismatch_mw at ff_highrc_high_hot, where the
+worst of 16 samples draws 12.23 mW. The specification bounds the supply power
+at the typical corner only, where it is 8.6 mW, so the case is recorded and
+listed in signoff/pending rather than mended. The current of M1 rises with
+VDD, because the bench reference adds (VDD - V(IREF))/100 kohm to the 100 uA,
+and the mirror's VDS mismatch grows with V(X).
