@@ -11,9 +11,9 @@ Cause
 
 Without a resistor between the bypass and the gate, such a route forms a
 second gate loop of the common-gate device, which the bypass no longer damps.
-A route of 2 nH, far beyond what can be drawn, shows how that loop fails: K
-falls to 0.09 at tt and -0.23 at ss_cold
-(``make gate-route ROUTE_INDUCTANCE=1f,2n``, which exits non-zero).
+A route of 2 nH, far beyond what can be drawn, shows how that loop fails
+(``make gate-route ROUTE_INDUCTANCE=1f,2n`` exits non-zero with K below 1 at
+every corner).
 
 Fix
 ---
@@ -23,18 +23,19 @@ Fix
 resistance at the gate of M2) to a copy of the project and runs the sp bench
 on the schematic at the four corners, with 1 fF, 50, 100 and 150 pH of route
 and at every RFGND return and supply bond of the rows. It fails when any run
-or row fails. Its last run gave these least values at the nominal returns.
+or row fails. Its last run gave these least values with the nominal bench.
 
 ==========  ========================  ==========================
 Corner      k_min, 0.1 to 20 GHz      k_min_60ghz, 20 to 60 GHz
+            (1 fF / 150 pH)           (1 fF / 150 pH)
 ==========  ========================  ==========================
-tt          1.27 (150 pH)             1.016 (1 fF)
-ss_hot      1.33 (150 pH)             1.018 (1 fF)
-ss_cold     1.27 (150 pH)             1.017 (1 fF)
-ff_cold     1.22 (150 pH)             1.014 (1 fF)
+tt          3.36 / 3.37               1.157 / 1.234
+ss_hot      3.69 / 3.71               1.169 / 1.236
+ss_cold     3.73 / 3.75               1.166 / 1.235
+ff_cold     3.00 / 3.00               1.147 / 1.232
 ==========  ========================  ==========================
 
-Over every return and bond of the rows, the least K is 1.16 (ff_cold, 0.3 nH
-return, 150 pH of route). No case of the sweep failed. The layout script
-prints the drawn route length against its limit of 150 um, about 150 pH at
-1 nH/mm.
+Over every return and bond of the rows, the least K is 2.00 (ff_cold, 150 pH,
+1 nH of VDD bond and 0.3 nH of VSS bond) and the least K from 20 to 60 GHz is
+1.07. No case of the sweep failed. The layout script prints the drawn route
+length, 110.6 um against its limit of 150 um (about 150 pH at 1 nH/mm).

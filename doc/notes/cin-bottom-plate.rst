@@ -10,8 +10,8 @@ couples RFIN through VSS to the drain capacitance of M2 and so to RFOUT.
 Cause
 -----
 
-On the extracted core with the first release's input network, K falls to 1.03
-at 20 GHz and to 1.001 at 60 GHz with the package bonds, where the coupling is
+On the extracted core with the first release's input network, K falls to 1.02
+at 20 GHz and to 1.001 above it with the package bonds, where the coupling is
 nearly lossless (``make study-release1_input``). The estimate itself is
 pessimistic, since the kit's metal 3 area and fringe capacitance give about
 50 fF for three 29 um units, but any capacitance of that order from the pad to

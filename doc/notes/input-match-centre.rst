@@ -10,7 +10,8 @@ First schematic
 
 The first schematic had Lg of 9 nH and Ls of 0.05 nH, with Cin at the pad.
 With the rest of the present design on the schematic, that network gives
-S11 above -10 dB in the band at tt (``make study-first_input_match``). The
+-8.6 dB of S11 in the band at tt and -6.8 dB with a 0.1 nH return
+(``make study-first_input_match``). The
 resonance of Lg with the gate capacitance, which includes Cgd of M1 with its
 Miller gain through the cascode, sat above the band, and 0.05 nH of Ls gave
 less degeneration than the match needs. The first release set Lg of 10.8 nH
@@ -20,8 +21,8 @@ Drawn core
 ----------
 
 The drawn core adds about 50 fF at G1, which moves the input resonance down.
-The input of the first release on the extracted core gives -10.3 dB of S11 at
-tt and -8.5 dB with a 0.1 nH return, which misses s11_band_return_typical_db
+The input of the first release on the extracted core gives -10.7 dB of S11 at
+tt and -9.0 dB with a 0.1 nH return, which misses s11_band_return_typical_db
 (``make study-release1_input``). The same study shows the coupling of the
 note on the Cin bottom plate, a least K of 1.03.
 

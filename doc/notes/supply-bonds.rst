@@ -13,25 +13,28 @@ adds to Ld and moves S21. The gate of M2 is held by its bypass to VSS, so a
 VSS bond puts inductance in the gate of the common-gate device, which shows
 negative resistance above the series resonance of the bypass with the bond.
 The present design without its supply decap shows both. With 1 nH of VDD bond
-and 0.3 nH of VSS bond, K falls to -0.09 at tt and -0.18 at ff_cold, and S21
-moves by 1.3 to 2.0 dB between no VDD bond and 1 nH
+and 0.3 nH of VSS bond, K falls to -0.85 at tt and -0.87 at ff_cold, and S21
+moves by 1.4 to 2.0 dB between no VDD bond and 1 nH
 (``make study-no_supply_decap``, schematic).
-
-A decap from VDD to VSS alone does not cure this. It resonates with the loop
-of the two bonds, and without damping it drives K to 0.85 at tt and 0.65 at
-ff_cold in the same package (``make study-undamped_decap``, schematic).
 
 Fix
 ---
 
-``supply_decap`` places 40 pF of MIM from VDD to VSS through 6 ohm of poly.
-The bond loop is at most 1.3 nH, so the decap resonates with it near 0.7 GHz,
-and 6 ohm is close to the loop's characteristic impedance, which damps it.
-At 2.44 GHz the decap returns Ld's current to VSS, so only the VSS bond stays
-in series with the output tank. The output tank is also tuned to resonance and
-loaded by 300 ohm (see the note on the output match), which takes most of the
-remaining sensitivity of S21 to that bond and damps the gate loop from the
-drain.
+``supply_decap`` places 79 pF of MIM in 44 units from VDD to VSS through
+3.3 ohm of poly. The bond loop is at most 1.3 nH, so the decap resonates with
+it near 0.5 GHz, and 3.3 ohm is close to the loop's characteristic impedance
+of 4 ohm, which damps it. At 2.44 GHz the decap returns Ld's current to VSS,
+so only the VSS bond and the damping resistor stay in series with the output
+tank. On the extracted core, S21 then moves by at most 0.71 dB with the VDD
+bond (``signoff run signoff/lna.toml``).
+
+The damping resistor is the larger part of that shift. With the output tank's
+resistive load, an undamped decap also holds K on the schematic (1.50 or
+more) and moves S21 by only 0.30 dB (``make study-undamped_decap``). The
+resistor stays, because without it the bond resonance is damped by the output
+load alone. The first decap of 40 pF with 6 ohm moves S21 by 0.93 dB at
+ss_cold on the extracted core (``make study-small_decap``), which the larger
+decap improves to 0.71 dB.
 
 The benches bond VSS with 0.2 nH and VDD with 0.5 nH (``vss_bond`` and
 ``vdd_bond`` in the bench environment). The project's package rows run S21,
