@@ -7,9 +7,9 @@ A second review added the RFGND case (C1). Simulation of the first schematic
 changed the design in three places (S1 to S3), and those changes had the same
 kind of review (R1 to R3). The first release was then run in conditions that
 its benches left out, and the layout of the core was reviewed before it was
-drawn (P1 to P4 and L1 to L5). Simulation of the drawn core changed the input
-network and the output match (S4 to S6). Each finding names the test or run
-that covers it. Figures come from the extracted core in
+drawn (P1 to P4 and L1 to L5). Simulation in the package and of the drawn
+core then changed the output match and the input network (S4 to S6). Each
+finding names the test or run that covers it. Figures come from the extracted core in
 ``signoff run signoff/lna.toml`` unless the row says otherwise.
 
 .. list-table::
@@ -22,23 +22,24 @@ that covers it. Figures come from the extracted core in
      - Fix, or reason for none
      - Test or run
    * - 1
-     - The reference delivers 112 uA, not 100 uA, so a 1:50 mirror gave
-       5.6 mA and 10.4 mW. With 7 % mirror sigma and V(X) 0.15 V above
-       VGS(Mb), the worst of 16 samples reached 12.1 to 12.8 mW. Writing M1 or
-       Mb as m copies would double the spread.
+     - The reference delivers 112 uA, not 100 uA, so a 1:50 mirror gave 5.6 mA
+       and 10.4 mW. With 7 % mirror sigma and V(X) 0.15 V above VGS(Mb), the
+       worst of 16 samples reached 12.1 to 12.8 mW. Writing M1 or Mb as m
+       copies would double the spread.
      - high
      - Ratio 1:45 from the current that reaches Mb. M1 and Mb are each one
-       instance with nf. V(X) is within 50 mV of VGS(Mb) at tt (0.809 V
-       against 0.796 V).
-     - power_mismatch_mw, 16 samples at tt (worst 9.37 mW). The power bench
+       instance with nf. V(X) is within 50 mV of VGS(Mb) at tt (0.811 V against
+       0.796 V, op bench).
+     - power_mismatch_mw, 16 samples at tt (worst 9.19 mW). The power bench
        prints i_m1_ma and v_x. test_mirror_ratio.
    * - 2
-     - The gain budget was about 10 dB below what the input match gives, so
-       the first planted fault (divider tapped low) moved S21 by only 2 to 4 dB
-       and passed s21_db.
+     - The gain budget was about 10 dB below what the input match gives, so the
+       first planted fault (divider tapped low) moved S21 by only 2 to 4 dB and
+       passed s21_db.
      - high
-     - S21 is set near 16 dB by the output tank (see S3). The planted fault
-       exchanges the two divider resistors, which cuts off the cascode.
+     - S21 is set near 14 dB by the output tank and its de-Q resistor (see S4).
+       The planted fault exchanges the two divider resistors, which cuts off
+       the cascode.
      - The fault entry on spec:s21_db, caught. headroom_m1_v at every corner.
    * - 3
      - The specification asks for two planted circuit faults, one of which
@@ -48,13 +49,13 @@ that covers it. Figures come from the extracted core in
        follow, comes with the model in the third release.
      - Listed as model_fault in signoff/pending until then.
    * - 4
-     - The cascode gate loop (150 pH, Rdeq, gate of M2) rings above the
-       20 GHz of the K sweep, and a 10 ps step cannot resolve it.
+     - The cascode gate loop (150 pH, Rdeq, gate of M2) rings above the 20 GHz
+       of the K sweep, and a 10 ps step cannot resolve it.
      - medium
      - The sp bench sweeps to 60 GHz, and the tran bench's idle window has a
        breakpoint every 2 ps. Simulation placed the loop lower (S1).
-     - k_min_60ghz and delta_max_60ghz at every corner (least K 9.5 at
-       ff_cold). idle_output_mv at every corner.
+     - k_min_60ghz and delta_max_60ghz at every corner (least K 1.03), and
+       their package rows (least 1.01). idle_output_mv at every corner.
    * - 5
      - M1's gate settles through Rb into Cin and Cgs1 with a time constant of
        110 ns, so a power window at 300 to 400 ns reads the current 29 % low.
@@ -67,87 +68,198 @@ that covers it. Figures come from the extracted core in
      - A cubic fitted over -40 to -5 dBm, deep into compression, overstates
        IIP3 by 6 to 8 dB.
      - medium
-     - g1 from the small-signal gain and g3 only from points with less than
-       0.5 dB of compression, in the model of the third release.
+     - g1 from the small-signal gain and g3 only from points with less than 0.5
+       dB of compression, in the model of the third release.
      - Listed as model and two_tone_record in signoff/pending.
    * - 7
      - A compression sweep of 36 separate transients on the extracted core
        would take 30 to 60 minutes of CI.
      - medium
-     - One transient a corner with 5 dB steps, in the third release. Faults
-       aim at short benches.
-     - The whole ``signoff run`` of this release takes about 10 s on 8 cores.
+     - One transient a corner with 5 dB steps, in the third release. Faults aim
+       at short benches.
+     - The spec group of ``signoff run signoff/lna.toml`` takes about 3.5
+       minutes on 8 cores with the extracted core.
    * - 8
-     - Re(Zin) was written as ωT·(Ls + 0.2 nH) alone, which ignores the loss
-       of Lg and the gate resistance.
+     - Re(Zin) was written as ωT·(Ls + 0.2 nH) alone, which ignores the loss of
+       Lg and the gate resistance.
      - low
-     - Formula corrected. Simulation then set Ls at 0.2 nH rather than 0 to
-       0.1 nH (see the note on the input match centre).
+     - Formula corrected. Simulation of the drawn core then set Ls at 0.5 nH
+       (see S6).
      - s11_band_typical_db and s11_band_db at every corner.
    * - 9
      - The expected benefit of the tank ignored the output resistance of M1,
        which loads node X more than the tank does.
      - low
      - Expectation restated as below 0.1 dB and measured.
-     - nf_without_tank_db beside nf_band_db. The tank gains 0.04 to 0.11 dB
-       (0.07 dB at tt).
+     - nf_without_tank_db beside nf_band_db. The tank gains 0.02 to 0.11 dB
+       (0.06 dB at tt).
    * - C1
      - Ls is small, so the RFGND return supplies much of the degeneration, but
        the ports did not say what return the match needs. One ordinary 1 nH
-       bond wire gives -8.1 dB of S11 and 11.2 dB of S21 at tt (sp with
-       return_inductance=1n).
+       bond wire gives 10.9 dB of S21 at tt on the drawn core (sp with
+       return_inductance=1n), with no margin.
      - high
      - The ports table requires a return of 0.2 nH, from 0.1 to 0.3 nH.
      - The project's rows s21_return_db, s11_band_return_typical_db,
        s11_band_return_db, nf_band_return_db, rollett_k_return and
        rollett_delta_return at 0.1 and 0.3 nH at every corner.
    * - S1
-     - Simulation of the first schematic. The gate of M2 is 0.38 pF, so the
-       150 pH resonates near 20 GHz, and K fell to 0.73 at 20 GHz at tt.
+     - Simulation of the first schematic. The gate of M2 resonates with the 150
+       pH near 20 GHz, where the common-gate device shows negative resistance.
+       With the first output match and no gate bypass, K is 0.64 at tt and
+       -1.29 at ff_cold (``make study-first_gate_loop``, schematic).
      - high
-     - A 2.5 pF MIM holds the gate of M2 to VSS inside lna_core, after Rdeq.
-     - rollett_k and k_min_60ghz at every corner.
+     - A 2.5 pF MIM bypass holds the node ``bypass`` to VSS inside lna_core,
+       after Rdeq, and 12 ohm feeds the gate from it (R1).
+     - rollett_k and k_min_60ghz at every corner. ``make study-no_gate_bypass``
+       (least K 1.80 without the bypass in the present design).
    * - S2
      - Simulation of the first schematic. VGS is about 0.80 V at this current
-       density, and M2 needs 0.89 V with body effect, so CASB at 0.70 VDD would
-       put V(X) near 0.37 V.
+       density, and M2 needs 0.88 V with body effect, so CASB at 0.70 VDD puts
+       V(X) at 0.45 V at tt (``make study-divider_070``).
      - medium
      - The divider sets CASB at about 0.94 VDD.
-     - headroom_m1_v, headroom_m2_v, headroom_mb_v at every corner. v_x at tt.
+     - headroom_m1_v, headroom_m2_v, headroom_mb_v at every corner (least 0.515
+       V). v_x at tt.
    * - S3
      - Simulation of the first schematic. A 250 ohm transformation at D2 gave
-       22.5 dB of S21, because a matched input gives about 0.1 S.
+       more than 20 dB of S21, because a matched input gives about 0.1 S.
      - low
-     - Ld of 3.3 nH and Cout of 0.72 pF tune the output tank a little below
-       the band. S22 is about -2 dB, which no row bounds.
-     - s21_db, 15.9 to 16.6 dB over the corners.
+     - The first release detuned the output tank. That was replaced by S4.
+     - s21_db at every corner.
    * - R1
-     - The route from the new gate bypass to the fingers of M2 has inductance
-       that extraction does not give. A design deck of the schematic with
-       100 pH and M2's 4.2 ohm of gate resistance gave a least K of -0.42 at
-       tt and -1.37 at ff_cold over 0.1 to 60 GHz.
+     - The route from the gate bypass to the fingers of M2 has inductance that
+       extraction does not give, and without a resistor it forms a second gate
+       loop.
      - high
-     - A 12 ohm poly resistor between the bypass and the gate of M2. The
-       route must stay under 150 pH in the layout.
-     - ``make gate-route`` on the schematic, 1 fF to 150 pH at every corner
-       and RFGND return (least K 1.81, least k_min_60ghz 2.39).
+     - A 12 ohm poly resistor between the bypass and the gate of M2. The route
+       must stay under 150 um (about 150 pH).
+     - ``make gate-route`` on the schematic, 1 fF to 150 pH at every corner,
+       return and bond (least K 2.00, least k_min_60ghz 1.07). The layout
+       script prints 110.6 um.
    * - R2
-     - At ff_cold V(X) is 0.2 V above VGS(Mb), so M1 carries 5.49 mA against
-       4.78 mA at tt, and the supply takes 11.2 mW. Sixteen mismatch samples
-       at ff_cold span 10.1 to 11.9 mW (``signoff sim signoff/lna.toml power
-       --corner ff_cold``), and a wider draw can pass 12 mW.
+     - At ff_cold V(X) is 0.2 V above VGS(Mb), so M1 carries more current than
+       at tt and the supply takes 10.9 mW. Sixteen mismatch samples at ff_cold
+       span 10.7 to 11.8 mW (``signoff sim signoff/lna.toml power --corner
+       ff_cold``), and a wider draw can pass 12 mW.
      - low
      - No change. The specification bounds power at the typical corner, and
        power_mismatch_mw draws its samples at tt because it names no corner.
-     - power_corners_mw records the power at every corner (11.21 mW at
-       ff_cold).
+     - power_corners_mw records the power at every corner (10.9 mW at ff_cold).
+       ``make crossings`` records 12.2 mW at ff, high passives, 1.98 V and 85
+       C, listed in signoff/pending.
    * - R3
-     - Mb is 7 um wide in 2 fingers, on a bin edge of the kit. ngspice
-       without hsa compatibility bins by total width, puts Mb in the 5 to
-       7 um bin, and the mirror ratio runs away.
+     - Mb is 7 um wide in 2 fingers, on a bin edge of the kit. ngspice without
+       hsa compatibility bins by total width, puts Mb in the 5 to 7 um bin, and
+       the mirror ratio runs away.
      - medium
      - The sign-off sets hsa compatibility, under which binning follows the
-       finger width and M1 and Mb share a bin. The extracted core must keep
-       that.
-     - test_mirror_ratio holds the ratio at 45 within 3 % at tt, at ff and
-       -40 C, and at ss and -40 C, and fails without hsa compatibility.
+       finger width and M1 and Mb share a bin. The extracted core has one
+       device a finger of 3.5 um.
+     - test_mirror_ratio holds the ratio at 45 within 3 % at tt, at ff and -40
+       C, and at ss and -40 C, and fails without hsa compatibility.
+   * - P1
+     - The benches tied VSS and VDD to ideal nodes. In the package (VSS 0.1 to
+       0.3 nH, VDD up to 1 nH) the present design without its decap gives K of
+       -0.85 at tt and S21 moves by up to 2.0 dB with the VDD bond (``make
+       study-no_supply_decap``).
+     - high
+     - ``supply_decap``, 79 pF from VDD to VSS through 3.3 ohm, damped against
+       the bond loop, and the output tank at resonance with a resistive load
+       (S4). The ports table states both bond ranges.
+     - The package rows (S21, S11, NF, K and delta in both ranges) at both ends
+       of both ranges at every corner (least K 1.40), and s21_vdd_bond_shift_db
+       (at most 0.70 dB). ``make study-undamped_decap`` and ``make study-
+       small_decap``.
+   * - P2
+     - The kit's generators draw MIM units of at most 30 um, res_high_po only
+       at its five widths and res_generic_po only with l of 1.65 um or more, so
+       several devices of the first release could not be drawn and LVS could
+       never match.
+     - high
+     - Every device of every cell at a drawable size: MIM arrays of 18 to 30 um
+       units, Rb and the divider as res_high_po_0p69, Rdeq, the 12 ohm, the
+       decap damping and the output load as res_generic_po with l of 1.65 um or
+       more.
+     - LVS of lna_core (16 devices and 8 ports match).
+   * - P3
+     - ``make gate-route`` ended a loop piped into tee, so a failed corner
+       exited 0.
+     - medium
+     - The study runner keeps a status for every corner and run, and the target
+       fails when any fails.
+     - ``make gate-route ROUTE_INDUCTANCE=1f,2n`` exits non-zero (note on the
+       cascode gate route).
+   * - P4
+     - Figures in the documents came from variants of the benches that were not
+       in the project, and the documents referred to a plan.
+     - low
+     - Each variant is a patch in studies/ with a ``make study-*`` target, or
+       its figure was dropped. The documents describe the design and its first
+       estimates.
+     - ``make studies``.
+   * - L1
+     - Once lna_core has its layout key, extraction renumbers its devices, so
+       the sp bench's VDSAT probes fail and void the run.
+     - high
+     - The headroom rows come from the op bench, which reads VDSAT from
+       replicas that the bench declares and biases at the core's node voltages.
+       No bench probes a device of the amplifier.
+     - Every sp, op and noise row met on the extracted core.
+   * - L2
+     - A VSS-tied dummy between Mb and M1 on continuous diffusion, or an end
+       dummy of M1 with its gate on VSS, is a device that LVS keeps.
+     - high
+     - The dummy at M1's end is tied wholly to S1. Mb is its own generator
+       instance, so the diffusion is broken before its dummies, which are tied
+       to VSS.
+     - LVS of lna_core.
+   * - L3
+     - ``make gate-route`` would simulate the extracted core once the layout
+       key exists, so its patch to the schematic would not apply.
+     - medium
+     - The target runs with ``--schematic``, and the layout script prints the
+       drawn route length against 150 um and writes no layout past it.
+     - ``make gate-route``, and the route length that ``make layout`` prints.
+   * - L4
+     - The estimated port wire loads stood for routes outside the core, which
+       extraction does not see, and removing them all drops wiring that is
+       never drawn.
+     - medium
+     - The share inside the core went with the layout. The routes from the
+       core's ports to the coils, Cin and Cout stay as estimates (10 fF at G1,
+       X and D2, 5 fF at S1 and T, 3 fF at CASB).
+     - The s11 rows on the extracted core.
+   * - L5
+     - The bottom-plate estimate of Cin sat on RFIN, which was Cin's top plate.
+     - low
+     - The estimate sits on the node of Cin's bottom plate, which is now the
+       node between Lg and Cin (S5).
+     - Reading of lna.spice.
+   * - S4
+     - Simulation of the first release in the package. The detuned output tank
+       left S21 on the slope of its resonance, and the tank had no resistive
+       load.
+     - medium
+     - Ld of 6 nH and Cout of 0.65 pF resonate D2 at the carrier, and 300 ohm
+       across Ld sets S21 near 14 dB.
+     - s21_vdd_bond_shift_db. ``make study-release1_output`` (the first output
+       match misses s11_band_return_typical_db).
+   * - S5
+     - Simulation of the drawn core. With a bonded VDD the chip floats above 10
+       GHz, and the Cin bottom plate on the pad coupled the ports through VSS,
+       so K fell to 1.02 at 20 GHz (``make study-release1_input``).
+     - high
+     - Cin follows Lg, so its bottom plate sits behind the coil. The estimate
+       stays tied straight to VSS, the pessimistic case.
+     - rollett_k_package (least 1.40) and k_min_60ghz_package (least 1.01) on
+       the extracted core.
+   * - S6
+     - Simulation of the drawn core. Extraction adds about 50 fF at G1, so the
+       input of the first release gives -9.0 dB of S11 at tt with a 0.1 nH
+       return (``make study-release1_input``).
+     - medium
+     - Lg of 8 nH and Ls of 0.5 nH, centred on the extracted core over the
+       returns and bonds.
+     - s11_band_return_typical_db and s11_band_package_typical_db at tt (worst
+       -14.4 dB), and the every-corner S11 rows.
