@@ -4,12 +4,14 @@
 .include output_match.spice
 .include supply_decap.spice
 
+.param cin_bottom=50f
+
 .subckt lna rfin rfout vdd vss rfgnd iref
 
 * input match
 * cin follows lg, so that its bottom plate hangs behind the coil and not on
 * the pad, where it coupled the ports through vss above 20 GHz
-xlg rfin in coil l=8n
+xlg rfin in coil l=8.6n
 xcin1 gate in sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcin2 gate in sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcin3 gate in sky130_fd_pr__cap_mim_m3_1 w=29 l=29
@@ -43,6 +45,8 @@ cwire_d2 d2 vss 10f
 cwire_casb casb vss 3f
 
 * bottom plates of cin and cout, which the kit's model leaves out
-cbottom_cin in vss 100f
+* cin's is three 29 um units at 12.37 aF/um2 and 40.99 aF/um of metal 3 to
+* substrate, 46 fF, and the route from lg
+cbottom_cin in vss {cin_bottom}
 cbottom_cout rfout vss 15f
 .ends lna
