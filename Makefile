@@ -17,7 +17,8 @@ signoff: layout
 # least K against the m2 gate route inductance, on a patched copy
 ROUTE_INDUCTANCE ?= 1f,50p,100p,150p
 gate-route:
-	sh studies/study.sh --strict gate_route sp tt,ss_hot,ss_cold,ff_cold k_min,k_min_60ghz \
+	sh studies/study.sh --strict rollett,k_min_60ghz,delta_max_60ghz gate_route sp tt,ss_hot,ss_cold,ff_cold \
+	    k_min,k_min_60ghz \
 	    --at route_inductance=$(ROUTE_INDUCTANCE)
 
 # variants of the design on patched copies, whose rows may fail

@@ -8,8 +8,10 @@ changed the design in three places (S1 to S3), and those changes had the same
 kind of review (R1 to R3). The first release was then run in conditions that
 its benches left out, and the layout of the core was reviewed before it was
 drawn (P1 to P4 and L1 to L5). Simulation in the package and of the drawn
-core then changed the output match and the input network (S4 to S6). Each
-finding names the test or run that covers it. Figures come from the extracted core in
+core then changed the output match and the input network (S4 to S6), and
+those changes had the same kind of review, by a reviewer who had only the
+requirements and the design (V1 and V2). Each finding names the test or run
+that covers it. Figures come from the extracted core in
 ``signoff run signoff/lna.toml`` unless the row says otherwise.
 
 .. list-table::
@@ -55,7 +57,7 @@ finding names the test or run that covers it. Figures come from the extracted co
      - The sp bench sweeps to 60 GHz, and the tran bench's idle window has a
        breakpoint every 2 ps. Simulation placed the loop lower (S1).
      - k_min_60ghz and delta_max_60ghz at every corner (least K 1.03), and
-       their package rows (least 1.01). idle_output_mv at every corner.
+       their package rows (least 1.02). idle_output_mv at every corner.
    * - 5
      - M1's gate settles through Rb into Cin and Cgs1 with a time constant of
        110 ns, so a power window at 300 to 400 ns reads the current 29 % low.
@@ -77,7 +79,7 @@ finding names the test or run that covers it. Figures come from the extracted co
      - medium
      - One transient a corner with 5 dB steps, in the third release. Faults aim
        at short benches.
-     - The spec group of ``signoff run signoff/lna.toml`` takes about 3.5
+     - The spec group of ``signoff run signoff/lna.toml`` takes about 3.6
        minutes on 8 cores with the extracted core.
    * - 8
      - Re(Zin) was written as ωT·(Ls + 0.2 nH) alone, which ignores the loss of
@@ -91,13 +93,13 @@ finding names the test or run that covers it. Figures come from the extracted co
        which loads node X more than the tank does.
      - low
      - Expectation restated as below 0.1 dB and measured.
-     - nf_without_tank_db beside nf_band_db. The tank gains 0.02 to 0.11 dB
-       (0.06 dB at tt).
+     - nf_without_tank_db beside nf_band_db. The tank gains 0.03 to 0.13 dB
+       (0.07 dB at tt).
    * - C1
      - Ls is small, so the RFGND return supplies much of the degeneration, but
        the ports did not say what return the match needs. One ordinary 1 nH
-       bond wire gives 10.9 dB of S21 at tt on the drawn core (sp with
-       return_inductance=1n), with no margin.
+       bond wire gives 10.96 dB of S21 and -10.4 dB of S11 at tt on the drawn
+       core (sp with return_inductance=1n), with no margin.
      - high
      - The ports table requires a return of 0.2 nH, from 0.1 to 0.3 nH.
      - The project's rows s21_return_db, s11_band_return_typical_db,
@@ -106,13 +108,13 @@ finding names the test or run that covers it. Figures come from the extracted co
    * - S1
      - Simulation of the first schematic. The gate of M2 resonates with the 150
        pH near 20 GHz, where the common-gate device shows negative resistance.
-       With the first output match and no gate bypass, K is 0.64 at tt and
-       -1.29 at ff_cold (``make study-first_gate_loop``, schematic).
+       With the first output match and no gate bypass, K is 0.54 at tt and
+       -1.51 at ff_cold (``make study-first_gate_loop``, schematic).
      - high
      - A 2.5 pF MIM bypass holds the node ``bypass`` to VSS inside lna_core,
        after Rdeq, and 12 ohm feeds the gate from it (R1).
      - rollett_k and k_min_60ghz at every corner. ``make study-no_gate_bypass``
-       (least K 1.80 without the bypass in the present design).
+       (least K 2.02 without the bypass in the present design).
    * - S2
      - Simulation of the first schematic. VGS is about 0.80 V at this current
        density, and M2 needs 0.88 V with body effect, so CASB at 0.70 VDD puts
@@ -135,7 +137,7 @@ finding names the test or run that covers it. Figures come from the extracted co
      - A 12 ohm poly resistor between the bypass and the gate of M2. The route
        must stay under 150 um (about 150 pH).
      - ``make gate-route`` on the schematic, 1 fF to 150 pH at every corner,
-       return and bond (least K 2.00, least k_min_60ghz 1.07). The layout
+       return and bond (least K 2.26, least k_min_60ghz 1.08). The layout
        script prints 110.6 um.
    * - R2
      - At ff_cold V(X) is 0.2 V above VGS(Mb), so M1 carries more current than
@@ -161,15 +163,15 @@ finding names the test or run that covers it. Figures come from the extracted co
    * - P1
      - The benches tied VSS and VDD to ideal nodes. In the package (VSS 0.1 to
        0.3 nH, VDD up to 1 nH) the present design without its decap gives K of
-       -0.85 at tt and S21 moves by up to 2.0 dB with the VDD bond (``make
+       -0.89 at tt and S21 moves by up to 2.0 dB with the VDD bond (``make
        study-no_supply_decap``).
      - high
      - ``supply_decap``, 79 pF from VDD to VSS through 3.3 ohm, damped against
        the bond loop, and the output tank at resonance with a resistive load
        (S4). The ports table states both bond ranges.
      - The package rows (S21, S11, NF, K and delta in both ranges) at both ends
-       of both ranges at every corner (least K 1.40), and s21_vdd_bond_shift_db
-       (at most 0.70 dB). ``make study-undamped_decap`` and ``make study-
+       of both ranges at every corner (least K 1.45), and s21_vdd_bond_shift_db
+       (at most 0.62 dB). ``make study-undamped_decap`` and ``make study-
        small_decap``.
    * - P2
      - The kit's generators draw MIM units of at most 30 um, res_high_po only
@@ -252,14 +254,35 @@ finding names the test or run that covers it. Figures come from the extracted co
      - high
      - Cin follows Lg, so its bottom plate sits behind the coil. The estimate
        stays tied straight to VSS, the pessimistic case.
-     - rollett_k_package (least 1.40) and k_min_60ghz_package (least 1.01) on
+     - rollett_k_package (least 1.45) and k_min_60ghz_package (least 1.02) on
        the extracted core.
    * - S6
      - Simulation of the drawn core. Extraction adds about 50 fF at G1, so the
        input of the first release gives -9.0 dB of S11 at tt with a 0.1 nH
        return (``make study-release1_input``).
      - medium
-     - Lg of 8 nH and Ls of 0.5 nH, centred on the extracted core over the
+     - Lg of 8.6 nH and Ls of 0.5 nH, centred on the extracted core over the
        returns and bonds.
      - s11_band_return_typical_db and s11_band_package_typical_db at tt (worst
-       -14.4 dB), and the every-corner S11 rows.
+       -17.8 dB), and the every-corner S11 rows.
+   * - V1
+     - The Cin bottom plate now sits where the RF voltage is several times the
+       pad voltage, so the match is far more sensitive to it than at the pad,
+       and its estimate of 100 fF was about twice what the kit's metal 3
+       capacitance to substrate gives for three 29 um units (12.37 aF/um² and
+       40.99 aF/um, 46 fF).
+     - low
+     - The estimate is 50 fF, from the kit's capacitance and the route from Lg,
+       and Lg of 8.6 nH centres the match on it.
+     - s11_band_cin_bottom_typical_db and s11_band_cin_bottom_db, with no plate
+       and with 100 fF at every corner.
+   * - V2
+     - No pad has an ESD path, and RFIN, the node between Lg and Cin, and RFOUT
+       have no DC path on chip. A discharge into RFIN of an unpowered die
+       reaches the gate of M1 through Lg and Cin with nothing to clamp it.
+     - medium
+     - No change in the IP. The ports section of the README requires the pad
+       ring to clamp RFIN, RFOUT, IREF and VDD and to define the DC level of
+       RFIN and RFOUT, and says that a clamp's capacitance at RFIN adds to the
+       bench's 150 fF pad.
+     - None in this release. The pad ring is not part of the IP.

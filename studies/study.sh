@@ -1,11 +1,11 @@
 #!/bin/sh
 set -u
 
-strict=no
+strict=
 netlist=--schematic
 while :; do
     case $1 in
-        --strict) strict=yes ;;
+        --strict) strict=$(echo "$2" | tr , ' '); shift ;;
         --extracted) netlist= ;;
         *) break ;;
     esac
@@ -52,15 +52,20 @@ for corner in $(echo "$corners" | tr , ' '); do
         missing=$((missing + runs - count))
     done
 
-    # a study's variant is expected to fail rows, so they fail it only with --strict
+    # a study's variant is expected to fail rows, so only the rows that --strict
+    # names fail it
+    guarded=0
+    for row in $strict; do
+        guarded=$((guarded + $(grep -c "^row $row[a-z0-9_]*, missed" "$output")))
+    done
     if [ "$code" -gt 1 ]; then
         verdict="FAIL, signoff sim could not run"
         status=1
     elif [ "$runs" -eq 0 ] || [ "$missing" -gt 0 ]; then
         verdict="FAIL, a run printed no figures"
         status=1
-    elif [ "$code" -eq 1 ] && [ "$strict" = yes ]; then
-        verdict="FAIL, a row failed"
+    elif [ "$guarded" -gt 0 ]; then
+        verdict="FAIL, a row of $strict failed"
         status=1
     elif [ "$code" -eq 1 ]; then
         verdict="rows failed, every run printed $figures"

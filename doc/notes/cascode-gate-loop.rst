@@ -3,8 +3,9 @@ Cascode gate loop at 20 GHz
 
 The first schematic had only the 10 ohm Rdeq between the 150 pH cascode gate
 wiring and the gate of M2, and an output tank with no resistive load. In the
-sp bench with ideal supplies, that circuit gives a least Rollett K of 0.64 at
-tt and -1.29 at ff_cold with a 0.1 nH RFGND return
+sp bench with ideal supplies, that circuit gives a least Rollett K of 0.54 at
+tt and -1.51 at ff_cold over the RFGND returns and Cin bottom plates of the
+rows
 (``make study-first_gate_loop``, schematic).
 
 Cause
@@ -24,7 +25,7 @@ the gate ``g2`` from it. The 150 pH and Rdeq are then outside the loop that
 the gate sees. The resistive load of the output tank (see the note on the
 output match) damps the same loop from the drain side, so the bypass is now
 margin. With the bypass and ``xrg2`` removed from the present design, the
-least K over the returns and bonds is 1.90 at tt and 1.80 at ff_cold
+least K over the returns and bonds is 2.15 at tt and 2.02 at ff_cold
 (``make study-no_gate_bypass``). Both stay in
 the core, because the bypass also keeps the route inductance of the note on
 the cascode gate route out of the gate loop.

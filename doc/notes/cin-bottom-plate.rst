@@ -22,10 +22,19 @@ Fix
 ---
 
 Cin follows Lg. Its bottom plate is on the node between Lg and Cin, where
-8 nH of coil stands between it and the pad (about 1 kohm at 20 GHz). The least
-K from 0.1 to 20 GHz rose to about 1.4 and from 20 to 60 GHz to about 1.01 on
-the extracted core in the package (``signoff run signoff/lna.toml``). The
-bottom-plate estimate stays at 100 fF on that node, tied straight to VSS with
-no substrate resistance, which is the pessimistic case for stability. Above
-20 GHz the transistors have little gain left, so K there tends to 1 from above
-as the bench's coupling becomes lossless, and it is held only by the rows.
+8.6 nH of coil stands between it and the pad (about 1 kohm at 20 GHz). The
+least K from 0.1 to 20 GHz rose to 1.45 and from 20 to 60 GHz to 1.02 on the
+extracted core in the package (``signoff run signoff/lna.toml``).
+Above 20 GHz the transistors have little gain left, so K there tends to 1 from
+above as the bench's coupling becomes lossless, and it is held only by the
+rows.
+
+On that node the plate adds to the gate capacitance seen through Cin, and the
+RF voltage there is several times the pad voltage, so the match is far more
+sensitive to it than at the pad. The estimate is therefore taken from the kit's
+metal 3 to substrate capacitance (12.37 aF/um² and 40.99 aF/um), 46 fF for the
+three units, and 50 fF with the route from Lg, and the match is centred on
+it. The rows s11_band_cin_bottom_typical_db and s11_band_cin_bottom_db hold
+S11 with no bottom plate and with twice the estimate. The estimate is tied
+straight to VSS with no substrate resistance, which is the pessimistic case
+for stability.

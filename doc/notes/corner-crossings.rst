@@ -15,23 +15,23 @@ Crossing               Process  VDD    Temp  R, C   S21   S11    NF      K      
                                 (V)    (C)          (dB)  (dB)   (dB)           to 60
                                                     min   max    max     min    GHz min
 =====================  =======  =====  ====  =====  ====  =====  ======  =====  =====
-tt_low_hot             tt       1.62   85    typ    13.2  -13.2  2.60    1.46   1.02
-tt_high_cold           tt       1.98   -40   typ    14.2  -15.9  1.67    1.44   1.02
-ff_low_hot             ff       1.62   85    low    12.6  -12.6  2.55    1.53   1.02
-ss_lowrc_low_hot       ss       1.62   85    low    12.7  -13.1  2.67    1.42   1.01
-ss_lowrc_low_cold      ss       1.62   -40   low    12.8  -14.3  1.81    1.44   1.01
-ss_lowrc_high_hot      ss       1.98   85    low    13.2  -13.7  2.56    1.43   1.02
-ss_lowrc_high_cold     ss       1.98   -40   low    13.4  -15.3  1.72    1.43   1.02
-ff_highrc_low_hot      ff       1.62   85    high   13.6  -12.9  2.53    1.51   1.02
-ff_highrc_low_cold     ff       1.62   -40   high   14.1  -14.2  1.71    1.48   1.02
-ff_highrc_high_hot     ff       1.98   85    high   14.5  -14.1  2.38    1.48   1.02
-ff_highrc_high_cold    ff       1.98   -40   high   15.0  -16.3  1.61    1.44   1.02
+tt_low_hot             tt       1.62   85    typ    13.5  -13.2  2.61    1.51   1.02
+tt_high_cold           tt       1.98   -40   typ    14.4  -13.0  1.70    1.48   1.02
+ff_low_hot             ff       1.62   85    low    12.9  -12.6  2.57    1.59   1.02
+ss_lowrc_low_hot       ss       1.62   85    low    12.9  -12.1  2.68    1.47   1.02
+ss_lowrc_low_cold      ss       1.62   -40   low    13.0  -12.3  1.82    1.49   1.02
+ss_lowrc_high_hot      ss       1.98   85    low    13.4  -11.9  2.57    1.48   1.02
+ss_lowrc_high_cold     ss       1.98   -40   low    13.6  -11.8  1.75    1.47   1.02
+ff_highrc_low_hot      ff       1.62   85    high   13.8  -12.5  2.54    1.57   1.02
+ff_highrc_low_cold     ff       1.62   -40   high   14.3  -13.7  1.73    1.54   1.02
+ff_highrc_high_hot     ff       1.98   85    high   14.7  -13.7  2.41    1.54   1.02
+ff_highrc_high_cold    ff       1.98   -40   high   15.2  -13.7  1.65    1.49   1.02
 =====================  =======  =====  ====  =====  ====  =====  ======  =====  =====
 
-Each figure is the worst over the nominal bench and every RFGND return and
-supply bond of the rows. The change of S21 with the VDD bond stays at 0.81 dB
-or less, and the least headroom is 0.52 V for M1, 0.76 V for M2 and 0.64 V for
-Mb.
+Each figure is the worst over the nominal bench and every RFGND return,
+supply bond and Cin bottom plate of the rows. The change of S21 with the VDD
+bond stays at 0.77 dB or less, and the least headroom is 0.51 V for M1,
+0.76 V for M2 and 0.64 V for Mb.
 
 ===================  ================  ======================
 Crossing             Power (mW)        Worst of 16 mismatch

@@ -1,7 +1,7 @@
 Input match centre
 ==================
 
-The input network is Lg of 8 nH from RFIN, then Cin of 5 pF, the gate
+The input network is Lg of 8.6 nH from RFIN, then Cin of 5 pF, the gate
 resistance of M1 and Ls of 0.5 nH to RFGND. It was centred on the extracted
 core, over an RFGND return from 0.1 to 0.3 nH and the supply bonds.
 
@@ -30,7 +30,7 @@ Fix
 ---
 
 Cin now follows Lg (see the note on the Cin bottom plate), so its bottom-plate
-capacitance adds to the gate. Lg is 8 nH and Ls 0.5 nH. The smaller Lg loses
+capacitance adds to the gate. Lg is 8.6 nH and Ls 0.5 nH. The smaller Lg loses
 less, so the noise figure fell while S21 fell by about 1.5 dB. The rows
 s11_band_return_typical_db, s11_band_return_db and the package rows hold S11
 over the returns and bonds on the extracted core.

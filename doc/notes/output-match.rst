@@ -15,14 +15,15 @@ detuning. That left S21 on the slope of the resonance, where any inductance in
 series with Ld moves it, and the output tank had no resistive load, so the
 cascode gate loop was damped only at the gate (see the note on the cascode
 gate loop). In the present design that output match moves S21 by up to
-0.71 dB with the VDD bond and misses s11_band_return_typical_db with -9.7 dB
-at ff_cold (``make study-release1_output``, schematic).
+0.78 dB with the VDD bond and misses s11_band_typical_db and the S11 rows of
+the returns and bonds, down to -7.2 dB at tt
+(``make study-release1_output``, schematic).
 
 Fix
 ---
 
 At resonance S21 has no first-order dependence on the inductance, so a bond in
 series with Ld moves it little, and the 300 ohm (``xrload``) takes the gain to
-about 15 dB. The load damps the gate loop of M2 from the drain, so that the
+about 14 dB. The load damps the gate loop of M2 from the drain, so that the
 amplifier holds K without the gate bypass too. The noise of the resistor is
 referred through the full gain of the amplifier.

@@ -13,8 +13,8 @@ adds to Ld and moves S21. The gate of M2 is held by its bypass to VSS, so a
 VSS bond puts inductance in the gate of the common-gate device, which shows
 negative resistance above the series resonance of the bypass with the bond.
 The present design without its supply decap shows both. With 1 nH of VDD bond
-and 0.3 nH of VSS bond, K falls to -0.85 at tt and -0.87 at ff_cold, and S21
-moves by 1.4 to 2.0 dB between no VDD bond and 1 nH
+and 0.3 nH of VSS bond, K falls to -0.89 at tt and -0.90 at ff_cold, and S21
+moves by up to 1.6 dB at tt and 2.0 dB at ff_cold between no VDD bond and 1 nH
 (``make study-no_supply_decap``, schematic).
 
 Fix
@@ -25,16 +25,16 @@ Fix
 it near 0.5 GHz, and 3.3 ohm is close to the loop's characteristic impedance
 of 4 ohm, which damps it. At 2.44 GHz the decap returns Ld's current to VSS,
 so only the VSS bond and the damping resistor stay in series with the output
-tank. On the extracted core, S21 then moves by at most 0.71 dB with the VDD
+tank. On the extracted core, S21 then moves by at most 0.62 dB with the VDD
 bond (``signoff run signoff/lna.toml``).
 
 The damping resistor is the larger part of that shift. With the output tank's
-resistive load, an undamped decap also holds K on the schematic (1.50 or
-more) and moves S21 by only 0.30 dB (``make study-undamped_decap``). The
+resistive load, an undamped decap also holds K on the schematic (1.70 or
+more) and moves S21 by only 0.37 dB (``make study-undamped_decap``). The
 resistor stays, because without it the bond resonance is damped by the output
-load alone. The first decap of 40 pF with 6 ohm moves S21 by 0.93 dB at
+load alone. The first decap of 40 pF with 6 ohm moves S21 by 0.97 dB at
 ss_cold on the extracted core (``make study-small_decap``), which the larger
-decap improves to 0.71 dB.
+decap improves to 0.61 dB.
 
 The benches bond VSS with 0.2 nH and VDD with 0.5 nH (``vss_bond`` and
 ``vdd_bond`` in the bench environment). The project's package rows run S21,

@@ -24,48 +24,50 @@ This release holds the whole amplifier as hand-written SPICE and the core (`lna_
 
 ## Results
 
-The figures come from `make signoff` of this release (signoff 1.6c), which runs `signoff run` on both configurations, with the extracted core (`lna_core` from Magic, capacitance only) and the other cells as SPICE. `signoff run signoff/lna_core.toml` ends in SIGNOFF PASS: zero DRC errors, an LVS match, 1015 fF of extracted wiring, 16200 um² of core, S21 of 14.02 dB or more at every corner, and the layout fault caught. `signoff run signoff/lna.toml` ends in SIGNOFF OPEN: every row is met except model_s21_error_db, whose bench comes with the model. Rows marked as the project's own are not in the specification. Each at-row gives the worst over its returns or bonds at that corner.
+The figures come from `make signoff` of this release (signoff 1.6c), which runs `signoff run` on both configurations, with the extracted core (`lna_core` from Magic, capacitance only) and the other cells as SPICE. `signoff run signoff/lna_core.toml` ends in SIGNOFF PASS: zero DRC errors, an LVS match, 1015 fF of extracted wiring, 16200 um² of core, S21 of 14.26 dB or more at every corner, and the layout fault caught. `signoff run signoff/lna.toml` ends in SIGNOFF OPEN: every row is met except model_s21_error_db, whose bench comes with the model. Rows marked as the project's own are not in the specification. Each at-row gives the worst over its returns or bonds at that corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21 at 2.44 GHz (dB) | 10 min | 14.24 | 14.02 | 14.29 | 14.47 |
-| S11 over the band, typical (dB) | -10 max | -16.23 | | | |
-| S11 over the band (dB) | -7 max | -16.23 | -15.52 | -17.13 | -17.43 |
-| noise figure over the band (dB) | 4.0 max | 2.07 | 2.55 | 1.72 | 1.56 |
-| noise figure, stretch (dB) | 3.5 max | 2.07 | 2.55 | 1.72 | 1.56 |
-| noise figure without the Lr tank (dB) | record | 2.13 | 2.66 | 1.78 | 1.58 |
-| Rollett K, 0.1 to 20 GHz | 1 min | 1.92 | 1.82 | 1.82 | 1.96 |
+| S21 at 2.44 GHz (dB) | 10 min | 14.47 | 14.27 | 14.50 | 14.67 |
+| S11 over the band, typical (dB) | -10 max | -20.14 | | | |
+| S11 over the band (dB) | -7 max | -20.14 | -19.25 | -21.2 | -20.2 |
+| noise figure over the band (dB) | 4.0 max | 2.11 | 2.58 | 1.75 | 1.61 |
+| noise figure, stretch (dB) | 3.5 max | 2.11 | 2.58 | 1.75 | 1.61 |
+| noise figure without the Lr tank (dB) | record | 2.18 | 2.71 | 1.82 | 1.64 |
+| Rollett K, 0.1 to 20 GHz | 1 min | 2.05 | 1.94 | 1.94 | 2.09 |
 | \|delta\|, 0.1 to 20 GHz | 1 max | 0.995 | 0.995 | 0.995 | 0.994 |
 | supply power (mW) | 12 max | 8.55 | | | |
 | supply power, 16 mismatch samples, worst (mW) | 12 max | 9.19 | | | |
 | supply power, record (mW) | record | 8.55 | 7.00 | 6.38 | 10.9 |
-| transient gain of a -40 dBm tone after power-up, typical (dB) | 10 min | 14.2 | | | |
-| transient gain of a -40 dBm tone after power-up (dB) | 10 min | 14.2 | 14.0 | 14.3 | 14.5 |
-| idle output, peak to peak (mV) | 1 max | 1.7e-7 | 4.2e-7 | 3.2e-7 | 1.6e-7 |
+| transient gain of a -40 dBm tone after power-up, typical (dB) | 10 min | 14.5 | | | |
+| transient gain of a -40 dBm tone after power-up (dB) | 10 min | 14.5 | 14.3 | 14.5 | 14.7 |
+| idle output, peak to peak (mV) | 1 max | 1.7e-7 | 4.1e-7 | 3.1e-7 | 1.7e-7 |
 | model S21 error (dB) | 1 max | not built | | | |
 | model IIP3, stretch (dBm) | -12 min | not built | | | |
-| Rollett K, 20 to 60 GHz (own) | 1 min | 1.03 | 1.03 | 1.03 | 1.04 |
-| \|delta\|, 20 to 60 GHz (own) | 1 max | 0.911 | 0.919 | 0.917 | 0.900 |
+| Rollett K, 20 to 60 GHz (own) | 1 min | 1.04 | 1.03 | 1.04 | 1.04 |
+| \|delta\|, 20 to 60 GHz (own) | 1 max | 0.911 | 0.919 | 0.918 | 0.900 |
 | VDS - VDSAT of M1 (V, own) | 0.15 min | 0.715 | 0.518 | 0.515 | 0.919 |
 | VDS - VDSAT of M2 (V, own) | 0.15 min | 0.859 | 0.831 | 0.915 | 0.879 |
 | VDS - VDSAT of Mb (V, own) | 0.15 min | 0.702 | 0.692 | 0.779 | 0.715 |
-| S21, RFGND return 0.1 and 0.3 nH (dB, own) | 10 min | 13.8 | 13.6 | 13.8 | 13.9 |
-| S11, RFGND return, typical (dB, own) | -10 max | -14.4 | | | |
-| S11, RFGND return (dB, own) | -7 max | -14.4 | -13.8 | -15.0 | -15.8 |
-| noise figure, RFGND return (dB, own) | 4.0 max | 2.08 | 2.57 | 1.73 | 1.57 |
-| K, RFGND return (own) | 1 min | 1.87 | 1.77 | 1.77 | 1.90 |
+| S21, RFGND return 0.1 and 0.3 nH (dB, own) | 10 min | 14.0 | 13.8 | 14.0 | 14.1 |
+| S11, RFGND return, typical (dB, own) | -10 max | -18.7 | | | |
+| S11, RFGND return (dB, own) | -7 max | -18.7 | -17.6 | -19.7 | -17.8 |
+| noise figure, RFGND return (dB, own) | 4.0 max | 2.13 | 2.59 | 1.76 | 1.62 |
+| K, RFGND return (own) | 1 min | 1.99 | 1.88 | 1.88 | 2.02 |
 | \|delta\|, RFGND return (own) | 1 max | 0.995 | 0.995 | 0.995 | 0.994 |
-| S21, VSS and VDD bonds at both ends (dB, own) | 10 min | 13.9 | 13.7 | 14.0 | 14.2 |
-| change of S21 from no VDD bond to 1 nH (dB, own) | 1 max | 0.62 | 0.70 | 0.70 | 0.56 |
-| S11, bonds, typical (dB, own) | -10 max | -15.4 | | | |
-| S11, bonds (dB, own) | -7 max | -15.4 | -15.1 | -16.4 | -16.6 |
-| noise figure, bonds (dB, own) | 4.0 max | 2.15 | 2.65 | 1.79 | 1.62 |
-| K, 0.1 to 20 GHz, bonds (own) | 1 min | 1.45 | 1.40 | 1.41 | 1.48 |
+| S21, VSS and VDD bonds at both ends (dB, own) | 10 min | 14.2 | 14.0 | 14.3 | 14.4 |
+| change of S21 from no VDD bond to 1 nH (dB, own) | 1 max | 0.52 | 0.62 | 0.61 | 0.44 |
+| S11, bonds, typical (dB, own) | -10 max | -17.8 | | | |
+| S11, bonds (dB, own) | -7 max | -17.8 | -17.9 | -18.3 | -16.2 |
+| noise figure, bonds (dB, own) | 4.0 max | 2.17 | 2.65 | 1.80 | 1.66 |
+| K, 0.1 to 20 GHz, bonds (own) | 1 min | 1.50 | 1.45 | 1.45 | 1.53 |
 | \|delta\|, 0.1 to 20 GHz, bonds (own) | 1 max | 0.995 | 0.995 | 0.995 | 0.994 |
-| K, 20 to 60 GHz, bonds (own) | 1 min | 1.02 | 1.01 | 1.02 | 1.02 |
+| K, 20 to 60 GHz, bonds (own) | 1 min | 1.02 | 1.02 | 1.02 | 1.02 |
 | \|delta\|, 20 to 60 GHz, bonds (own) | 1 max | 0.979 | 0.982 | 0.982 | 0.975 |
+| S11, Cin bottom plate of 0 and 100 fF, typical (dB, own) | -10 max | -13.4 | | | |
+| S11, Cin bottom plate of 0 and 100 fF (dB, own) | -7 max | -13.4 | -13.4 | -13.5 | -12.6 |
 
-The 16 mismatch samples of the mirror at tt span 8.39 to 9.19 mW, with a sigma of 0.24 mW. At the worst corner for each, the schematic gives 14.69 dB of S21 (ss_hot, extracted 14.02), -13.17 dB of S11 (ss_hot, extracted -15.52) and a noise figure of 2.46 dB (ss_hot, extracted 2.55), from `signoff sim signoff/lna.toml sp --corner ss_hot --schematic` and the noise bench likewise. K above 20 GHz stays near 1 where a bonded VDD leaves the chip floating and the transistors have little gain left, so the bench's coupling of the two pads through VSS is nearly lossless there.
+The 16 mismatch samples of the mirror at tt span 8.39 to 9.19 mW, with a sigma of 0.24 mW. At the worst corner for each, the schematic gives 14.86 dB of S21 (ss_hot, extracted 14.27), -12.89 dB of S11 (ss_hot, extracted -19.25) and a noise figure of 2.51 dB (ss_hot, extracted 2.58), from `signoff sim signoff/lna.toml sp --corner ss_hot --schematic` and the noise bench likewise. The input match is centred on the extracted core, which is why the schematic matches less well. K above 20 GHz stays near 1 where a bonded VDD leaves the chip floating and the transistors have little gain left, so the bench's coupling of the two pads through VSS is nearly lossless there.
 
 `make crossings` ran the op, sp, noise and power benches once at eleven further crossings of process, supply, temperature and passives, on the extracted core. Every row is met there except power_mismatch_mw at ff with high passives, 1.98 V and 85 C (12.23 mW worst of 16 samples), which the specification sets at the typical corner only. The figures are in the note on the corner crossings, and the case is listed in `signoff/pending`.
 
@@ -86,7 +88,9 @@ The 16 mismatch samples of the mirror at tt span 8.39 to 9.19 mW, with a sigma o
 | VSS to board ground | 0.2 nH, 0.3 ohm a nH | 0.1 to 0.3 nH | `vss_bond` |
 | VDD from the board supply | 0.5 nH, 0.3 ohm a nH | 0 to 1 nH | `vdd_bond` |
 
-The input match depends on the inductance from RFGND to the board ground, because it adds to Ls in the degeneration of M1. That calls for several parallel down-bonds or a bump. A single ordinary bond wire of about 1 nH is outside the range. With it, the sp bench gives -12.2 dB of S11 and 10.9 dB of S21 at tt (`signoff sim signoff/lna.toml sp --corner tt --at return_inductance=1n`, extracted core), which leaves S21 no margin. VSS needs a short bond too, because the gate bypass of M2 returns to it. The on-chip supply decap returns the RF current of Ld to VSS, so a long VDD bond moves S21 by less than 1 dB.
+The input match depends on the inductance from RFGND to the board ground, because it adds to Ls in the degeneration of M1. That calls for several parallel down-bonds or a bump. A single ordinary bond wire of about 1 nH is outside the range. With it, the sp bench gives -10.4 dB of S11 and 10.96 dB of S21 at tt (`signoff sim signoff/lna.toml sp --corner tt --at return_inductance=1n`, extracted core), which leaves S21 no margin. VSS needs a short bond too, because the gate bypass of M2 returns to it. The on-chip supply decap returns the RF current of Ld to VSS, so a long VDD bond moves S21 by less than 1 dB.
+
+The IP holds no ESD protection, and RFIN, the node between Lg and Cin, and RFOUT have no DC path on chip. The pad ring must clamp RFIN, RFOUT, IREF and VDD and define the DC level of RFIN and RFOUT, and a clamp's capacitance at RFIN adds to the 150 fF of pad that the benches assume, which the input match must then absorb.
 
 The reference at IREF is 100 uA from VDD with 100 kohm and 1 pF of source impedance, so about 112 uA reaches the mirror at tt. The benches include that current in the supply power.
 
@@ -116,7 +120,7 @@ Each bench is a plain ngspice deck in `benches/`, with 50 ohm ports at the pads,
 
 The extracted core renumbers its devices, so no bench probes a device of the amplifier. The op bench reads VDSAT from its own replicas. The noise figure is the standard one, F = 1 + inoise²/(4·k·290 K·50 ohm), with the source taken at 290 K at every corner. The transient gain is 20·log10(2·Vout/Vsource) from least-squares fits at 2.44 GHz over 48 whole cycles.
 
-Extraction gives capacitance only, so `lna.spice` keeps what it cannot give as estimates from the drawn geometry: the gate resistance of M1 (6 ohm), the S1 strap (0.15 ohm), the 150 pH of the CASB route, the routes from the core's ports to the coils, and the bottom plates of Cin and Cout, which are not drawn.
+Extraction gives capacitance only, so `lna.spice` keeps what it cannot give as estimates from the drawn geometry: the gate resistance of M1 (6 ohm), the S1 strap (0.15 ohm), the 150 pH of the CASB route, the routes from the core's ports to the coils, and the bottom plates of Cin (50 fF, from the kit's metal 3 capacitance) and Cout, which are not drawn.
 
 ## Use
 
