@@ -30,9 +30,10 @@ Finger coupling
 ---------------
 
 With via 1 along the whole finger, the metal 2 stripes of neighbouring source
-and drain fingers ran side by side, and extraction gave 84 fF between the
-drain and source of M1 and of M2. Via 1 now sits only on the half of each
-finger toward its strap, which takes this to 57 fF.
+and drain fingers ran side by side and raised the drain-source coupling of M1
+and M2. Via 1 now sits only on the half of each finger toward its strap. The
+extracted netlist (``signoff extract signoff/lna.toml lna_core``) holds 57 fF
+from X to S1 and 57 fF from D2 to X.
 
 Input match on the drawn core
 -----------------------------
@@ -57,7 +58,8 @@ length, about 0.15 ohm (``rstrap_s1``).
 MIM extraction
 --------------
 
-Magic extracts about 74 fF between the plates of each cap_mim_m3_1 unit on top
-of the device itself, so about 690 fF of the 1015 fF of wiring sits on T, IREF
-and the gate bypass node. This is 5 % of each of those capacitors, which are
+The extracted netlist holds 473 fF from T to VSS, 127 fF from the gate bypass
+node to VSS and 124 fF from IREF to VSS, 60 to 80 fF for each cap_mim_m3_1
+unit on top of the device itself, so about 720 fF of the 1015 fF of wiring
+sits on those three nets. This is 5 % of each of those capacitors, which are
 bypasses and the tank capacitor, and moves no row.
