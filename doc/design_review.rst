@@ -25,9 +25,9 @@ that covers it. Figures come from the extracted core in
      - Test or run
    * - 1
      - The reference delivers 112 uA, not 100 uA, so a 1:50 mirror gave 5.6 mA
-       and 10.4 mW. With 7 % mirror sigma and V(X) 0.15 V above VGS(Mb), the
-       worst of 16 samples reached 12.1 to 12.8 mW. Writing M1 or Mb as m
-       copies would double the spread.
+       and 10.4 mW. With 7 % mirror sigma and V(X) 0.15 V above VGS(Mb), a hand
+       calculation put the worst of 16 samples at 12.1 to 12.8 mW. Writing M1
+       or Mb as m copies would double the spread.
      - high
      - Ratio 1:45 from the current that reaches Mb. M1 and Mb are each one
        instance with nf. V(X) is within 50 mV of VGS(Mb) at tt (0.811 V against
@@ -36,8 +36,8 @@ that covers it. Figures come from the extracted core in
        prints i_m1_ma and v_x. test_mirror_ratio.
    * - 2
      - The gain budget was about 10 dB below what the input match gives, so the
-       first planted fault (divider tapped low) moved S21 by only 2 to 4 dB and
-       passed s21_db.
+       first planted fault (divider tapped low) moved S21 by only 2 to 4 dB by
+       hand calculation and passed s21_db.
      - high
      - S21 is set near 14 dB by the output tank and its de-Q resistor (see S4).
        The planted fault exchanges the two divider resistors, which cuts off
@@ -124,8 +124,9 @@ that covers it. Figures come from the extracted core in
      - headroom_m1_v, headroom_m2_v, headroom_mb_v at every corner (least 0.515
        V). v_x at tt.
    * - S3
-     - Simulation of the first schematic. A 250 ohm transformation at D2 gave
-       more than 20 dB of S21, because a matched input gives about 0.1 S.
+     - Simulation of the first schematic. A 250 ohm transformation at D2 is
+       estimated by hand at more than 20 dB of S21, because a matched input
+       gives about 0.1 S.
      - low
      - The first release detuned the output tank. That was replaced by S4.
      - s21_db at every corner.

@@ -10,14 +10,14 @@ Cause
 
 The first schematic set S21 near 16 dB by tuning the tank below the band (Ld
 3.3 nH, Cout 0.72 pF). A transconductance near 0.1 S from the matched input
-into a tank at resonance gives more than 20 dB, so the gain was held down by
-detuning. That left S21 on the slope of the resonance, where any inductance in
-series with Ld moves it, and the output tank had no resistive load, so the
-cascode gate loop was damped only at the gate (see the note on the cascode
-gate loop). In the present design that output match moves S21 by up to
-0.78 dB with the VDD bond and misses s11_band_typical_db and the S11 rows of
-the returns and bonds, down to -7.2 dB at tt
-(``make study-release1_output``, schematic).
+into a tank at resonance is estimated by hand at more than 20 dB, so the gain
+was held down by detuning. That left S21 on the slope of the resonance, where
+any inductance in series with Ld moves it, and the output tank had no
+resistive load, so the cascode gate loop was damped only at the gate (see the
+note on the cascode gate loop). In the present design that output match moves
+S21 by up to 0.78 dB with the VDD bond and misses s11_band_typical_db and the
+S11 rows of the returns and bonds, down to -7.2 dB at tt (``make study-
+release1_output``, schematic).
 
 Fix
 ---
