@@ -12,7 +12,7 @@ rload rfout_pad 0 50
 * replicas of m1, m2 and mb at the core's node voltages
 * the core may be an extracted netlist whose devices are renumbered, so vdsat
 * is read from these copies, which the behavioural sources bias without
-* loading the amplifier
+* loading the amplifier; test_op_replicas holds their sizes to the core's
 bm1_drain m1_drain 0 v=v(xdut.x)
 bm1_gate m1_gate 0 v=v(xdut.g1)
 bm1_source m1_source 0 v=v(xdut.s1)
