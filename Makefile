@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install test signoff gate-route crossings clean
+.PHONY: all install test model signoff gate-route crossings clean
 
 all: install
 
@@ -11,7 +11,12 @@ install:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+# behavioural model, compiled by openvaf for the sign-off's model bench
+model:
+	mkdir -p build/model && rm -f build/model/lna.osdi
+	openvaf model/lna.va -o build/model/lna.osdi
+
+signoff: layout model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # least K against the m2 gate route inductance, on a patched copy
@@ -85,3 +90,30 @@ layout:
 
 layout-plot: layout
 	$(or $(PYTHON_EXE),python3) layout/plot.py
+
+# two-port data of the lna at each sign-off corner, for board simulation
+TOUCHSTONE_CORNERS := tt ss_hot ss_cold ff_cold
+.PHONY: touchstone
+touchstone: layout
+	mkdir -p build/touchstone
+	@status=0; for corner in $(TOUCHSTONE_CORNERS); do \
+	    rm -f build/touchstone/cacao_tank_$$corner.s2p; \
+	    { signoff sim signoff/lna.toml sp --corner $$corner -j 1 && \
+	      $(PYTHON) -m rfmeasure.touchstone --dir build/signoff/lna.sim.sp/spec/sp/$$corner \
+	          --corner $$corner --out build/touchstone/cacao_tank_$$corner.s2p; } || status=1; \
+	done; exit $$status
+
+# two tones of -30 dBm on the transistors against the fitted cubic, once at tt
+.PHONY: two-tone
+two-tone: layout model
+	mkdir -p build/studies
+	@{ signoff sim studies/two_tone.toml two_tone --corner tt && \
+	   signoff sim signoff/lna.toml model --corner tt; } > build/studies/two_tone.log 2>&1; status=$$?; \
+	cat build/studies/two_tone.log; \
+	[ $$status -eq 0 ] && $(PYTHON) studies/two_tone.py build/signoff/two_tone.sim.two_tone/spec/values.csv \
+	    build/signoff/lna.sim.model/spec/values.csv | tee -a build/studies/two_tone.log
+
+# plots of the datasheet, from the run folders of make signoff
+.PHONY: plots
+plots:
+	$(PYTHON) doc/plots.py build/signoff/lna/spec

@@ -14,7 +14,7 @@ rload rfout_pad 0 50 noisy=0
 set filetype=ascii
 
 * open the tank branch, 1 Tohm in series with lr
-alter r.xdut.xlr.r1 resistance = 1e12
+alter r.xdut.xfront.xlr.r1 resistance = 1e12
 
 noise v(rfout_pad) vsource lin 168 2.4e9 2.4835e9
 setplot noise1

@@ -12,28 +12,31 @@ rload rfout_pad 0 50
 * replicas of m1, m2 and mb at the core's node voltages
 * the core may be an extracted netlist whose devices are renumbered, so vdsat
 * is read from these copies, which the behavioural sources bias without
-* loading the amplifier; test_op_replicas holds their sizes to the core's
-bm1_drain m1_drain 0 v=v(xdut.x)
-bm1_gate m1_gate 0 v=v(xdut.g1)
-bm1_source m1_source 0 v=v(xdut.s1)
+* loading the amplifier
+* each replica is one finger as extracted, because the kit shifts the threshold
+* with the instance width, so a copy of the whole nf=90 device draws 4 to 5 %
+* off the 90 extracted fingers at ss and ff
+bm1_drain m1_drain 0 v=v(xdut.xfront.x)
+bm1_gate m1_gate 0 v=v(xdut.xfront.g1)
+bm1_source m1_source 0 v=v(xdut.xfront.s1)
 bm2_drain m2_drain 0 v=v(xdut.d2)
-bm2_gate m2_gate 0 v=v(xdut.casb)
+bm2_gate m2_gate 0 v=v(xdut.xfront.casb)
 bmb_gate mb_gate 0 v=v(iref)
 bbody body 0 v=v(vss)
 
-xreplica_m1 m1_drain m1_gate m1_source body sky130_fd_pr__nfet_01v8 l=0.15 w=315 nf=90
-+ ad=45.675 as=46.69 pd=26.1 ps=33.68
-xreplica_m2 m2_drain m2_gate m1_drain body sky130_fd_pr__nfet_01v8 l=0.15 w=315 nf=90
-+ ad=45.675 as=46.69 pd=26.1 ps=33.68
-xreplica_mb mb_gate mb_gate body body sky130_fd_pr__nfet_01v8 l=0.15 w=7 nf=2
-+ ad=1.015 as=2.03 pd=0.58 ps=8.16
+xreplica_m1 m1_drain m1_gate m1_source body sky130_fd_pr__nfet_01v8 l=0.15 w=3.5 nf=1
++ ad=0.5775 as=0.5775 pd=3.83 ps=3.83
+xreplica_m2 m2_drain m2_gate m1_drain body sky130_fd_pr__nfet_01v8 l=0.15 w=3.5 nf=1
++ ad=0.5775 as=0.5775 pd=3.83 ps=3.83
+xreplica_mb mb_gate mb_gate body body sky130_fd_pr__nfet_01v8 l=0.15 w=3.5 nf=1
++ ad=0.5775 as=0.5775 pd=3.83 ps=3.83
 
 .control
 op
-let v_x = v(xdut.x) - v(vss)
-let v_casb = v(xdut.casb) - v(vss)
+let v_x = v(xdut.xfront.x) - v(vss)
+let v_casb = v(xdut.xfront.casb) - v(vss)
 let v_iref = v(iref) - v(vss)
-let vgs_m2_v = v(xdut.casb) - v(xdut.x)
+let vgs_m2_v = v(xdut.xfront.casb) - v(xdut.xfront.x)
 print v_x v_casb v_iref vgs_m2_v
 
 * vds - vdsat of the three devices in the signal and bias paths

@@ -15,6 +15,6 @@ rload rfout_pad 0 50
 .control
 set filetype=ascii
 tran 1n 1.8u
-write power.raw v(vdd) i(vsupply) i(lreturn) v(xdut.x)
+write power.raw v(vdd) i(vsupply) i(lreturn) v(xdut.xfront.x)
 .endc
 .end

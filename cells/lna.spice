@@ -6,7 +6,7 @@
 
 .param cin_bottom=50f
 
-.subckt lna rfin rfout vdd vss rfgnd iref
+.subckt lna_front rfin d2 vdd vss rfgnd iref
 
 * input match
 * cin follows lg, so that its bottom plate hangs behind the coil and not on
@@ -33,8 +33,6 @@ lcasb casb_bias casb 150p
 
 xcore g1 s1 x t d2 casb iref vss lna_core
 xbias vdd casb_bias vss cascode_bias
-xmatch vdd d2 rfout output_match
-xdecap vdd vss supply_decap
 
 * routes from the core's ports to the coils and cin, outside the core
 cwire_g1 g1 vss 10f
@@ -44,9 +42,14 @@ cwire_t t vss 5f
 cwire_d2 d2 vss 10f
 cwire_casb casb vss 3f
 
-* bottom plates of cin and cout, which the kit's model leaves out
-* cin's is three 29 um units at 12.37 aF/um2 and 40.99 aF/um of metal 3 to
-* substrate, 46 fF, and the route from lg
+* bottom plate of cin, which the kit's model leaves out
+* three 29 um units at 12.37 aF/um2 and 40.99 aF/um of metal 3 to substrate,
+* 46 fF, and the route from lg
 cbottom_cin in vss {cin_bottom}
-cbottom_cout rfout vss 15f
+.ends lna_front
+
+.subckt lna rfin rfout vdd vss rfgnd iref
+xfront rfin d2 vdd vss rfgnd iref lna_front
+xmatch vdd d2 rfout vss output_match
+xdecap vdd vss supply_decap
 .ends lna

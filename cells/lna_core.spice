@@ -1,6 +1,7 @@
 .subckt lna_core g1 s1 x t d2 casb iref vss
 
-* input device, 90 fingers of 3.5 um at 5.0 mA (16 uA/um), fT near 26 GHz
+* input device, 90 fingers of 3.5 um at 4.6 mA (14.6 uA/um), fT of 24 GHz at tt
+* against a peak of 57 GHz near 290 uA/um (ft bench), backed off for noise and power
 xm1 x g1 s1 vss sky130_fd_pr__nfet_01v8 l=0.15 w=315 nf=90
 + ad=45.675 as=46.69 pd=26.1 ps=33.68
 

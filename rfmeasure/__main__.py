@@ -81,6 +81,28 @@ def measure_tran(folder, options):
     )
 
 
+def measure_two_tone(folder, options):
+    from rfmeasure import fit
+    from rfmeasure.transient import time_axis
+
+    plot = raw.read(folder / "two_tone.raw")
+    start, stop = options.window
+    low, high = options.tones
+    time = time_axis(plot)
+    source = plot.real_vector("v(source)")
+    output = plot.real_vector(options.output)
+
+    # the tone level from the source itself, so the deck's level is not taken on trust
+    levels = [fit.fit_two_tone_component(time, source, start, stop, tone, (low, high)) for tone in (low, high)]
+    if min(levels) <= 0 or abs(levels[0] / levels[1] - 1) > 0.01:
+        raise MeasureError(f"{plot.path}: v(source) does not hold two equal tones at {low:g} and {high:g} Hz")
+    tone_dbm = float(fit.available_power_dbm(levels[0], options.source_ohms))
+    return {
+        "iip3_dbm": fit.two_tone_iip3(time, output, start, stop, low, high, tone_dbm),
+        "tone_dbm": tone_dbm,
+    }
+
+
 def build_parser():
     parser = Parser(prog="python3 -m rfmeasure", description="Print figures from the rawfiles of a bench run.")
     common = argparse.ArgumentParser(add_help=False)
@@ -108,6 +130,13 @@ def build_parser():
     tran.add_argument("--max-step", type=positive, default=2e-12)
     tran.add_argument("--output", default="v(rfout)", help="vector of the output port (default: v(rfout))")
     tran.set_defaults(measure=measure_tran)
+
+    two_tone = kinds.add_parser("two-tone", parents=[common], help="IIP3 from two_tone.raw")
+    two_tone.add_argument("--window", type=finite, nargs=2, metavar=("START", "STOP"), required=True)
+    two_tone.add_argument("--tones", type=positive, nargs=2, metavar=("LOW", "HIGH"), required=True)
+    two_tone.add_argument("--source-ohms", type=positive, default=50.0)
+    two_tone.add_argument("--output", default="v(rfout)", help="vector of the output port (default: v(rfout))")
+    two_tone.set_defaults(measure=measure_two_tone)
     return parser
 
 

@@ -1,0 +1,18 @@
+cacao-tank model reference, noise of the whole amplifier
+.include blocks.spice
+
+vsupply supply 0 {vdd}
+ireference vdd iref 100u
+xdut rfin_pad rfout_pad vdd vss rfgnd iref lna
+
+vsource source 0 dc 0 ac 1
+rsource source rfin_pad 50 noisy=0
+rload rfout_pad 0 50 noisy=0
+
+.control
+set filetype=ascii
+noise v(rfout_pad) vsource lin 168 2.4e9 2.4835e9
+setplot noise1
+write whole_noise.raw inoise_spectrum
+.endc
+.end

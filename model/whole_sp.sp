@@ -1,0 +1,15 @@
+cacao-tank model reference, the whole amplifier
+.include blocks.spice
+
+vsupply supply 0 {vdd}
+ireference vdd iref 100u
+vport1 rfin_pad 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rfout_pad 0 dc 0 ac 0 portnum 2 z0 50
+xdut rfin_pad rfout_pad vdd vss rfgnd iref lna
+
+.control
+set filetype=ascii
+sp lin 168 2.4e9 2.4835e9
+write whole_sp.raw S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+.end
