@@ -29,7 +29,7 @@ gate-route:
 # variants of the design on patched copies, whose rows may fail
 STUDIES := study-no_gate_bypass study-first_gate_loop study-first_input_match \
 	study-release1_input study-divider_070 study-release1_output study-no_supply_decap \
-	study-undamped_decap study-small_decap
+	study-undamped_decap study-small_decap study-model_shorted_drain
 BONDS := --at vdd_bond=0,1n --at vss_bond=0.1n,0.3n
 .PHONY: studies $(STUDIES)
 
@@ -59,6 +59,9 @@ study-undamped_decap:
 
 study-small_decap: layout
 	sh studies/study.sh --extracted small_decap sp tt,ss_cold s21_db,k_min $(BONDS)
+
+study-model_shorted_drain: layout
+	sh studies/study.sh --extracted model_shorted_drain model tt s21_error_db,s11_band_error_db,nf_band_error_db
 
 # one after another, so that a study never takes more than two cores
 studies:
@@ -110,8 +113,10 @@ two-tone: layout model
 	@{ signoff sim studies/two_tone.toml two_tone --corner tt && \
 	   signoff sim signoff/lna.toml model --corner tt; } > build/studies/two_tone.log 2>&1; status=$$?; \
 	cat build/studies/two_tone.log; \
-	[ $$status -eq 0 ] && $(PYTHON) studies/two_tone.py build/signoff/two_tone.sim.two_tone/spec/values.csv \
-	    build/signoff/lna.sim.model/spec/values.csv | tee -a build/studies/two_tone.log
+	[ $$status -eq 0 ] || exit $$status; \
+	$(PYTHON) studies/two_tone.py build/signoff/two_tone.sim.two_tone/spec/values.csv \
+	    build/signoff/lna.sim.model/spec/values.csv > build/studies/two_tone.check 2>&1; status=$$?; \
+	cat build/studies/two_tone.check | tee -a build/studies/two_tone.log; exit $$status
 
 # plots of the datasheet, from the run folders of make signoff
 .PHONY: plots

@@ -14,14 +14,14 @@ vhigh middle 0 dc 0 sin(0 {tone} 2.445e9 1.6u)
 rsource source rfin_pad 50
 rload rfout_pad 0 50
 
-* a breakpoint every 2 ps from the tones on, since the products lie 60 dB
-* below the tones
-vgrid grid 0 pwl(0 0 2p 1m 4p 0) td=1.6u r=0
+* read from 2.1 us, after the bias has followed the tones, with a breakpoint
+* every 2 ps, since the products lie 60 dB below the tones
+vgrid grid 0 pwl(0 0 2p 1m 4p 0) td=2.1u r=0
 rgrid grid 0 1k
 
 .control
 set filetype=ascii
-tran 100p 1.82u
+tran 100p 2.5u
 write two_tone.raw v(rfout_pad) v(source)
 .endc
 .end

@@ -10,7 +10,9 @@ its benches left out, and the layout of the core was reviewed before it was
 drawn (P1 to P4 and L1 to L5). Simulation in the package and of the drawn
 core then changed the output match and the input network (S4 to S6), and
 those changes had the same kind of review, by a reviewer who had only the
-requirements and the design (V1 and V2). Each finding names the test or run
+requirements and the design (V1 and V2). The model of the third release
+changed the model bench and the replica devices (M1 to M3), and the model
+had the same kind of review (V3 onwards). Each finding names the test or run
 that covers it. Figures come from the extracted core in
 ``signoff run signoff/lna.toml`` unless the row says otherwise.
 
@@ -48,8 +50,10 @@ that covers it. Figures come from the extracted core in
        moves a figure of the model. The first estimates had one.
      - medium
      - A second circuit fault, which the model's block simulations cannot
-       follow, comes with the model in the third release.
-     - Listed as model_fault in signoff/pending until then.
+       follow: the supply decap returned to RFGND in ``lna``, where the block
+       decks tie it to VSS.
+     - The fault entry on spec:model_s21_error_db, caught at every corner (1.05
+       to 1.58 dB).
    * - 4
      - The cascode gate loop (150 pH, Rdeq, gate of M2) rings above the 20 GHz
        of the K sweep, and a 10 ps step cannot resolve it.
@@ -71,16 +75,18 @@ that covers it. Figures come from the extracted core in
        IIP3 by 6 to 8 dB.
      - medium
      - g1 from the small-signal gain and g3 only from points with less than 0.5
-       dB of compression, in the model of the third release.
-     - Listed as model and two_tone_record in signoff/pending.
+       dB of compression.
+     - test_fit (a known cubic within 1 %, points past 0.5 dB left out, too few
+       clean points fail, garbled input fails). ``make two-tone`` at tt: the
+       model's IIP3 is 1.08 dB above the transistors', a miss of the 1 dB
+       check that signoff/pending lists (M3).
    * - 7
      - A compression sweep of 36 separate transients on the extracted core
        would take 30 to 60 minutes of CI.
      - medium
-     - One transient a corner with 5 dB steps, in the third release. Faults aim
-       at short benches.
-     - The spec group of ``signoff run signoff/lna.toml`` takes about 3.6
-       minutes on 8 cores with the extracted core.
+     - One transient a corner, one power-up and eight steps of 20 ns. Faults aim
+       at short benches, and the model fault reruns only the model bench.
+     - The model bench takes about 90 s a corner on the extracted core.
    * - 8
      - Re(Zin) was written as ωT·(Ls + 0.2 nH) alone, which ignores the loss of
        Lg and the gate resistance.
@@ -287,3 +293,29 @@ that covers it. Figures come from the extracted core in
        RFIN and RFOUT, and says that a clamp's capacitance at RFIN adds to the
        bench's 150 fF pad.
      - None in this release. The pad ring is not part of the IP.
+   * - M1
+     - Simulation of the first model bench. With D2 held at VDD, the front end's
+       input reactance is about 12 ohm more capacitive than in the amplifier,
+       because the swing at D2 reaches the gate through M2 and Cgd of M1. The
+       model's S11 was -13.97 dB against -20.14 dB at tt
+       (``make study-model_shorted_drain``).
+     - medium
+     - The front end drives the output match in its block deck, and the
+       current into the match is the output.
+     - model_s11_band_error_db at every corner (worst 0.37 dB).
+   * - M2
+     - The op bench's replicas copied the schematic's nf = 90 instances, but
+       the kit scales the corner threshold shift with the instance width, so
+       they sat 7 % of that shift away from the extracted fingers at ss and ff.
+     - low
+     - Each replica is one extracted finger.
+     - test_op_replicas. headroom rows and the ft bench's rows at every corner.
+   * - M3
+     - ``make two-tone`` at tt. The transistors give an IIP3 of -0.61 dBm at
+       -30 dBm a tone, and the model fitted to single-tone compression gives
+       +0.47 dBm.
+     - low
+     - None. The fit follows single-tone compression within 0.08 dB up to
+       -10 dBm, so a memoryless cubic cannot also follow the two-tone product.
+       iip3_dbm holds either way.
+     - Listed as two_tone_check in signoff/pending.

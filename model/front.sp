@@ -9,7 +9,6 @@ xdecap vdd vss supply_decap
 xfront rfin_ip d2 vdd vss rfgnd iref lna_front
 vdrain d2 d2_match dc 0
 xmatch vdd d2_match rfout_pad vss output_match
-hdrain drain_current 0 vdrain 1
 
 vsource source 0 dc 0 ac 1
 rsource source rfin_pad 50 noisy=0
@@ -20,7 +19,7 @@ rload rfout_pad 0 50 noisy=0
 set filetype=ascii
 ac lin 168 2.4e9 2.4835e9
 write front_ac.raw v(rfin_ip) i(vsense) i(vdrain)
-noise v(drain_current) vsource lin 168 2.4e9 2.4835e9
+noise v(rfout_pad) vsource lin 168 2.4e9 2.4835e9
 setplot noise1
 write front_noise.raw inoise_spectrum
 .endc

@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from rfmeasure import MeasureError, raw
+from rfmeasure import MeasureError, raw, report
 
 
 class Parser(argparse.ArgumentParser):
@@ -86,21 +86,29 @@ def measure_two_tone(folder, options):
     from rfmeasure.transient import time_axis
 
     plot = raw.read(folder / "two_tone.raw")
-    start, stop = options.window
     low, high = options.tones
     time = time_axis(plot)
     source = plot.real_vector("v(source)")
     output = plot.real_vector(options.output)
 
-    # the tone level from the source itself, so the deck's level is not taken on trust
-    levels = [fit.fit_two_tone_component(time, source, start, stop, tone, (low, high)) for tone in (low, high)]
-    if min(levels) <= 0 or abs(levels[0] / levels[1] - 1) > 0.01:
-        raise MeasureError(f"{plot.path}: v(source) does not hold two equal tones at {low:g} and {high:g} Hz")
-    tone_dbm = float(fit.available_power_dbm(levels[0], options.source_ohms))
-    return {
-        "iip3_dbm": fit.two_tone_iip3(time, output, start, stop, low, high, tone_dbm),
-        "tone_dbm": tone_dbm,
-    }
+    def intercept(start, stop):
+        # the tone level from the source itself, so the deck's level is not taken on trust
+        levels = [fit.fit_two_tone_component(time, source, start, stop, tone, (low, high)) for tone in (low, high)]
+        if min(levels) <= 0 or abs(levels[0] / levels[1] - 1) > 0.01:
+            raise MeasureError(f"{plot.path}: v(source) does not hold two equal tones at {low:g} and {high:g} Hz")
+        tone_dbm = float(fit.available_power_dbm(levels[0], options.source_ohms))
+        return fit.two_tone_iip3(time, output, start, stop, low, high, tone_dbm), tone_dbm
+
+    iip3, tone_dbm = intercept(*options.window)
+    figures = {"iip3_dbm": iip3, "tone_dbm": tone_dbm}
+    if options.earlier_window:
+        earlier, _ = intercept(*options.earlier_window)
+        if abs(iip3 - earlier) > options.settled_db:
+            raise MeasureError(
+                f"{plot.path}: not settled, IIP3 moved from {earlier:.3f} to {iip3:.3f} dBm between the windows"
+            )
+        figures["iip3_earlier_dbm"] = earlier
+    return figures
 
 
 def build_parser():
@@ -134,6 +142,8 @@ def build_parser():
     two_tone = kinds.add_parser("two-tone", parents=[common], help="IIP3 from two_tone.raw")
     two_tone.add_argument("--window", type=finite, nargs=2, metavar=("START", "STOP"), required=True)
     two_tone.add_argument("--tones", type=positive, nargs=2, metavar=("LOW", "HIGH"), required=True)
+    two_tone.add_argument("--earlier-window", type=finite, nargs=2, metavar=("START", "STOP"))
+    two_tone.add_argument("--settled-db", type=positive, default=0.25, help="largest change between the windows")
     two_tone.add_argument("--source-ohms", type=positive, default=50.0)
     two_tone.add_argument("--output", default="v(rfout)", help="vector of the output port (default: v(rfout))")
     two_tone.set_defaults(measure=measure_two_tone)
@@ -142,18 +152,7 @@ def build_parser():
 
 def main(arguments=None):
     options = build_parser().parse_args(arguments)
-    try:
-        figures = options.measure(run_folder(options.dir), options)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} is not finite ({value})")
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    # print every digit, so a figure at its limit is never rounded across it
-    for name, value in figures.items():
-        print(f"{name} = {float(value)!r}")
-    return 0
+    return report(lambda: options.measure(run_folder(options.dir), options))
 
 
 if __name__ == "__main__":

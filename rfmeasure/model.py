@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rfmeasure import BAND_START, BAND_STOP, CENTER, MeasureError, fit, raw
+from rfmeasure import BAND_START, BAND_STOP, CENTER, MeasureError, fit, raw, report
 from rfmeasure.noise import noise_factor
 from rfmeasure.sweep import covering, point_at
 from rfmeasure.transient import fit_tone, time_axis
@@ -30,6 +30,7 @@ STEP = 20e-9
 SETTLE = 10e-9
 STEP_CYCLES = 20
 STEP_DBM = np.arange(-40.0, -4.0, 5.0)
+COMPRESSION_COMPARED_DB = 1.0
 
 # two tones of model_two_tone.sp
 TONE_LOW = 2.435e9
@@ -157,12 +158,17 @@ def fit_compression(folder, capacitor_per_volt, g1):
     amplitude = emf * capacitor_per_volt
     cubic = fit.fit_cubic(amplitude, np.array(gain), g1)
     model_change = fit.cubic_gain_change_db(amplitude, g1, cubic["g3"])
+    model_change = model_change - model_change[0]
     rows = ["available_dbm,transistors_db,model_db"]
     rows += [
-        f"{power:.1f},{measured:.4f},{modelled - model_change[0]:.4f}"
+        f"{power:.1f},{measured:.4f},{modelled:.4f}"
         for power, measured, modelled in zip(STEP_DBM, cubic["change_db"], model_change)
     ]
     (folder / "compression.csv").write_text("\n".join(rows) + "\n")
+
+    # the model against the transistors out to 1 dB, past the steps it was fitted on
+    inside = np.abs(cubic["change_db"]) < COMPRESSION_COMPARED_DB
+    cubic["compression_error_db"] = float(np.abs(model_change - cubic["change_db"])[inside].max())
     return cubic
 
 
@@ -177,6 +183,15 @@ def nf_band(folder, name):
     plot = raw.read(folder / name)
     frequency, density = band_vector(plot, "inoise_spectrum")
     return frequency, 10 * np.log10(noise_factor(density.real, SOURCE_OHMS))
+
+
+def agreement(s21_model, s21_transistors, s11_model, s11_transistors, nf_model, nf_transistors):
+    """Model against transistors: S21 at the carrier, worst S11, and the noise figure point by point."""
+    return {
+        "s21_error_db": float(abs(s21_model - s21_transistors)),
+        "s11_band_error_db": float(abs(np.max(s11_model) - np.max(s11_transistors))),
+        "nf_band_error_db": float(np.max(np.abs(np.asarray(nf_model) - np.asarray(nf_transistors)))),
+    }
 
 
 def two_tone(folder):
@@ -200,7 +215,7 @@ def run(folder, header, netlist, corner):
         "in2": fit.input_noise_density(front_nf_db, SOURCE_OHMS),
     }
     (folder / "parameters.txt").write_text(
-        "".join(f"{name} = {value!r}\n" for name, value in parameters.items())
+        "".join(f"{name} = {float(value)!r}\n" for name, value in parameters.items())
     )
     write_model(folder, header, parameters, corner)
     for deck in ("model_sp.sp", "model_noise.sp", "model_two_tone.sp"):
@@ -215,10 +230,9 @@ def run(folder, header, netlist, corner):
 
     cubic_iip3 = math.sqrt(4 / 3 * front["g1"] / abs(cubic["g3"])) if cubic["g3"] != 0 else math.inf
     return {
-        "s21_error_db": abs(s21_model - s21_transistors),
+        **agreement(s21_model, s21_transistors, s11_model, s11_transistors, nf_model, nf_transistors),
         "iip3_dbm": two_tone(folder),
-        "s11_band_error_db": abs(s11_model.max() - s11_transistors.max()),
-        "nf_band_error_db": float(np.abs(nf_model - nf_transistors).max()),
+        "compression_error_db": cubic["compression_error_db"],
         "s21_model_db": s21_model,
         "s21_transistors_db": s21_transistors,
         "s11_band_model_db": float(s11_model.max()),
@@ -243,21 +257,14 @@ def run(folder, header, netlist, corner):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m rfmeasure.model", description=__doc__.splitlines()[0])
     parser.parse_args(arguments)
-    try:
+
+    def measure():
         folder = environment_path("SIGNOFF_DIR")
         header = environment_path("SIGNOFF_HEADER")
         netlist = environment_path("SIGNOFF_NETLIST")
-        corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
-        figures = run(folder, header, netlist, corner)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} is not finite ({value})")
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {float(value)!r}")
-    return 0
+        return run(folder, header, netlist, os.environ.get("SIGNOFF_CORNER", "unnamed"))
+
+    return report(measure)
 
 
 if __name__ == "__main__":

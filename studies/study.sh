@@ -33,6 +33,9 @@ if [ -z "$netlist" ]; then
     cp build/layout/lna_core.gds "$copy/build/layout/" || exit 1
 fi
 
+# the model for the sign-off's model bench, compiled from the copy
+(cd "$copy" && make --no-print-directory model) > "$copy/model.log" 2>&1 || { cat "$copy/model.log"; exit 1; }
+
 # one run of signoff sim a corner
 status=0
 for corner in $(echo "$corners" | tr , ' '); do

@@ -177,6 +177,18 @@ def test_two_tone_takes_the_stronger_product(strong):
     assert worse == pytest.approx(reference - 10 * math.log10(2), abs=0.05)
 
 
+@pytest.mark.parametrize("weak", ["low", "high"])
+def test_two_tone_takes_the_weaker_tone(weak):
+    time = np.linspace(0, 220e-9, 110001)
+    reference = fit.two_tone_iip3(time, two_tone_output(time, 0.003, 0.12, -0.9), 20e-9, 220e-9, 2.435e9, 2.445e9, -40)
+
+    # one tone at the output halved, as a slope across the band would
+    frequency, phase = (2.435e9, 0.0) if weak == "low" else (2.445e9, 0.3)
+    output = two_tone_output(time, 0.003, 0.12, -0.9) - 0.5 * 0.12 * 0.003 * np.cos(2 * np.pi * frequency * time + phase)
+    weaker = fit.two_tone_iip3(time, output, 20e-9, 220e-9, 2.435e9, 2.445e9, -40)
+    assert weaker == pytest.approx(reference - 10 * math.log10(2), abs=0.05)
+
+
 def test_two_tone_refuses_a_window_of_broken_cycles():
     time = np.linspace(0, 220e-9, 110001)
     output = two_tone_output(time, 0.003, 0.12, -0.9)

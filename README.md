@@ -117,14 +117,16 @@ Each bench is a plain ngspice deck in `benches/`, with 50 ohm ports at the pads,
 | noise_no_tank | as noise, with Lr opened by 1 Tohm in series | nf_band_db |
 | power | 100 ns ramp of VDD and the reference, then two 100 ns windows from 1.6 us | power_mw, i_m1_ma, v_x |
 | tran | the same power-up, a 20 ns idle window from 1.6 us with 2 ps steps, then a -40 dBm tone at 2.44 GHz | idle_mv, gain_db |
+| ft | operating point and a VGS sweep of one finger of M1 at the core's VDS and VSB | ft_bias_ghz, ft_peak_ghz, density_bias_ua_um, density_peak_ua_um |
+| model | command bench (`python3 -m rfmeasure.model`): block decks in `model/`, the fit, and the model's sp, noise and two-tone runs | s21_error_db, s11_band_error_db, nf_band_error_db, iip3_dbm, and each model parameter |
 
-The extracted core renumbers its devices, so no bench probes a device of the amplifier. The op bench reads VDSAT from its own replicas. The noise figure is the standard one, F = 1 + inoise²/(4·k·290 K·50 ohm), with the source taken at 290 K at every corner. The transient gain is 20·log10(2·Vout/Vsource) from least-squares fits at 2.44 GHz over 48 whole cycles.
+The extracted core renumbers its devices, so no bench probes a device of the amplifier. The op and ft benches read VDSAT, gm and the gate capacitance from their own replicas, each one finger of the extracted device. The model and its fit are described in the note on the behavioural model. The noise figure is the standard one, F = 1 + inoise²/(4·k·290 K·50 ohm), with the source taken at 290 K at every corner. The transient gain is 20·log10(2·Vout/Vsource) from least-squares fits at 2.44 GHz over 48 whole cycles.
 
 Extraction gives capacitance only, so `lna.spice` keeps what it cannot give as estimates from the drawn geometry: the gate resistance of M1 (6 ohm), the S1 strap (0.15 ohm), the 150 pH of the CASB route, the routes from the core's ports to the coils, and the bottom plates of Cin (50 fF, from the kit's metal 3 capacitance) and Cout, which are not drawn.
 
 ## Use
 
-`make test` runs the tests of `rfmeasure` and of the kit facts that the design rests on. `make layout` draws the core into `build/layout/lna_core.gds`, and `make signoff` builds it and runs `signoff run` on every configuration in `signoff/`. `make layout-plot` writes the picture of the core with KLayout's Python module (`$PYTHON_EXE`). `make crossings` runs the crossings once, outside CI. `make studies` runs `make gate-route` and every `study-*` target, each of which applies a patch from `studies/` to a copy of the project under `build/studies/` and logs its runs there. `.ci/run` installs the Python packages, runs `make test` and `make signoff`, and prints `signoff/pending`.
+`make test` runs the tests of `rfmeasure`, of the model and of the kit facts that the design rests on. `make layout` draws the core into `build/layout/lna_core.gds`, `make model` compiles `model/lna.va` into `build/model/lna.osdi` with OpenVAF, and `make signoff` builds both and runs `signoff run` on every configuration in `signoff/`. `make touchstone` writes `build/touchstone/cacao_tank_CORNER.s2p` for each sign-off corner from the sp bench, and `make two-tone` runs the two-tone check of the model once at tt. `make plots` redraws the datasheet's curves from the run folders of `make signoff` (it needs matplotlib, `pip install ".[doc]"`), and `python3 doc/characteristics.py` prints the datasheet's tables from the same run. `make layout-plot` writes the picture of the core with KLayout's Python module (`$PYTHON_EXE`). `make crossings` runs the crossings once, outside CI. `make studies` runs `make gate-route` and every `study-*` target, each of which applies a patch from `studies/` to a copy of the project under `build/studies/` and logs its runs there. `.ci/run` installs the Python packages, runs `make test` and `make signoff`, and prints `signoff/pending`.
 
 The sign-off is the command `signoff`, which the project needs and does not ship. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which names every row not met and every part of the specification not built yet.
 
@@ -137,7 +139,9 @@ The sign-off is the command `signoff`, which the project needs and does not ship
 | Magic 8.3 | the layout script, and extraction inside the sign-off |
 | Netgen, KLayout | LVS and DRC inside the sign-off |
 | SKY130 (sky130A under PDK_ROOT) | device models, device generators, rule decks |
-| Python 3.11 with numpy, scipy and scikit-rf | the `rfmeasure` package |
+| Python 3.11 with numpy, scipy and scikit-rf | the `rfmeasure` package and the Touchstone files |
+| OpenVAF | compiles the Verilog-A model for ngspice |
+| matplotlib | the datasheet's curves (`make plots` only) |
 | KLayout's Python module | the picture of the core |
 | pytest | the tests |
 
@@ -147,11 +151,12 @@ Every package named by the specification is served, so none was replaced.
 
 | Path | Contents |
 |---|---|
-| `cells/` | one subcircuit a file: `lna` (the IP), `lna_core`, `cascode_bias`, `output_match`, `supply_decap`, `coil` |
+| `cells/` | one subcircuit a file: `lna` (the IP, with its input side `lna_front`), `lna_core`, `cascode_bias`, `output_match`, `supply_decap`, `coil` |
+| `model/` | the Verilog-A model and the decks of the model bench |
 | `layout/` | the Magic script that draws `lna_core`, and the script of its picture |
 | `benches/` | the ngspice decks and their common bench environment |
 | `rfmeasure/` | the measurement package |
 | `signoff/` | both configurations, the locked limits and the pending list |
 | `studies/` | the study patches, their runner and the crossings configuration |
 | `tests/` | the tests, their input decks in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design notes and the picture of the core |
+| `doc/` | the datasheet, the design review table, the design notes, the pictures and the scripts that make the datasheet's plots and tables |
