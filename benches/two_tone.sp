@@ -14,9 +14,10 @@ vhigh middle 0 dc 0 sin(0 {tone} 2.445e9 1.6u)
 rsource source rfin_pad 50
 rload rfout_pad 0 50
 
-* read from 2.1 us, after the bias has followed the tones, with a breakpoint
-* every 2 ps, since the products lie 60 dB below the tones
-vgrid grid 0 pwl(0 0 2p 1m 4p 0) td=2.1u r=0
+* read from 2.1 us, after the bias has followed the tones
+* a breakpoint every 2 ps from 1.9 us, since the products lie 60 dB below the
+* tones and a window read straight after coarser steps was 1.7 dB off
+vgrid grid 0 pwl(0 0 2p 1m 4p 0) td=1.9u r=0
 rgrid grid 0 1k
 
 .control

@@ -18,7 +18,7 @@ CHARACTERISTICS = [
     ("\\|delta\\|, greatest from 0.1 to 20 GHz", "rollett_delta", "", "extracted", 3),
     ("Rollett K, least from 20 to 60 GHz", "k_min_60ghz", "", "extracted", 2),
     ("transient gain of a -40 dBm tone after power-up", "function_db", "dB", "extracted", 1),
-    ("output with no input after power-up, peak to peak", "idle_output_mv", "mV", "extracted", 7),
+    ("output with no input after power-up, peak to peak", "idle_output_mv", "mV", "extracted", 2),
     ("supply power with the reference branch", "power_corners_mw", "mW", "extracted", 2),
     ("IIP3", "iip3_dbm", "dBm", "model", 1),
     ("fT of M1 at its bias", "ft_bias_ghz", "GHz", "extracted", 1),
@@ -42,6 +42,7 @@ AGREEMENT = [
     ("\\|S21 of the model - S21 of the transistors\\| at 2.44 GHz", "model_s21_error_db", "dB"),
     ("\\|worst S11 of the model - that of the transistors\\|", "model_s11_band_error_db", "dB"),
     ("\\|noise figure of the model - that of the transistors\\|, greatest", "model_nf_band_error_db", "dB"),
+    ("\\|gain compression of the model - that of the transistors\\|, to 1 dB", "model_compression_error_db", "dB"),
 ]
 
 # parameter, label, unit, scale

@@ -12,7 +12,7 @@ core then changed the output match and the input network (S4 to S6), and
 those changes had the same kind of review, by a reviewer who had only the
 requirements and the design (V1 and V2). The model of the third release
 changed the model bench and the replica devices (M1 to M3), and the model
-had the same kind of review (V3 onwards). Each finding names the test or run
+had the same kind of review (V3 to V9). Each finding names the test or run
 that covers it. Figures come from the extracted core in
 ``signoff run signoff/lna.toml`` unless the row says otherwise.
 
@@ -319,3 +319,55 @@ that covers it. Figures come from the extracted core in
        -10 dBm, so a memoryless cubic cannot also follow the two-tone product.
        iip3_dbm holds either way.
      - Listed as two_tone_check in signoff/pending.
+   * - V3
+     - The pending list still named model_s21_error_db when the model landed,
+       so a clean run failed with nothing failing under that row, and while
+       the row stood a real miss of the model would have been waived.
+     - medium
+     - The model's rows left the pending list with the model.
+     - ``signoff run signoff/lna.toml`` in CI.
+   * - V4
+     - g1 is fitted at 2.44 GHz, so model_s21_error_db holds whatever g3, the
+       noise, S22 or S12 of the model are. Scaling g3 leaves it unchanged.
+     - medium
+     - A row of the project's own compares the model's gain compression with
+       the transistors' over the steps within 1 dB, past the steps that g3 is
+       fitted on. The datasheet and the model note say that S12 and S22 are
+       not modelled.
+     - model_compression_error_db at every corner.
+   * - V5
+     - The noise of the front end was taken at the current into the match, so
+       the noise of the match itself was left out, and the model's noise
+       figure was 0.04 to 0.07 dB low.
+     - low
+     - .noise at the output of the front end's deck, which holds the match.
+     - model_nf_band_error_db at every corner.
+   * - V6
+     - ``make two-tone`` piped the check through tee, so it exited 0 on a miss.
+     - low
+     - The check's status is kept and returned.
+     - The recorded ``make two-tone`` run.
+   * - V7
+     - The transistors' two-tone window began 20 ns after the tones, before the
+       bias had followed them. Later windows gave -0.61 to -0.86 dBm.
+     - low
+     - The tones are read from 2.1 us to 2.5 us, 500 ns after they start, and
+       the two 200 ns windows must agree within 0.25 dB.
+     - ``make two-tone``. test_two_tone_run_refuses_an_unsettled_product.
+   * - V8
+     - The decap fault moves only the transistor reference. Every figure of
+       the model stays as it was, so a model with fixed parameters would catch
+       it as well.
+     - low
+     - None. A slip outside the blocks must leave the model where it was. That
+       the model is fitted at each corner shows in its parameters, which differ
+       from corner to corner.
+     - The fault entry on spec:model_s21_error_db. The model parameters in the
+       datasheet.
+   * - V9
+     - Neither worst-of pick (the weaker tone, the worst S11) was tested in both
+       orders, the fits of the front end and the compression sweep had no
+       known-answer test, and parameters.txt printed numpy's type names.
+     - low
+     - Tests added, and the parameters are printed as plain numbers.
+     - test_fit, test_model_bench.

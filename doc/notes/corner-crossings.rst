@@ -30,8 +30,9 @@ ff_highrc_high_cold    ff       1.98   -40   high   15.2  -13.7  1.65    1.49   
 
 Each figure is the worst over the nominal bench and every RFGND return,
 supply bond and Cin bottom plate of the rows. The change of S21 with the VDD
-bond stays at 0.77 dB or less, and the least headroom is 0.51 V for M1,
-0.76 V for M2 and 0.64 V for Mb.
+bond stays at 0.77 dB or less, and the least headroom is 0.52 V for M1,
+0.76 V for M2 and 0.64 V for Mb, from the op bench's replicas of one finger
+each (see the note on the replica devices).
 
 ===================  ================  ======================
 Crossing             Power (mW)        Worst of 16 mismatch

@@ -2,7 +2,7 @@
 
 cacao-tank is the 2.4 GHz low-noise amplifier at the receive input of a wireless microcontroller. It is hard IP in SKY130, built from nfet_01v8, the kit's MIM capacitors and poly resistors, and lumped coils with a Q of 10 at 2.44 GHz. M1 is an inductively degenerated common-source device matched to 50 ohm by Lg, and M2 is its common-gate cascode. A series Lr-Cr branch from the drain of M1 (node X) to ground parallel-resonates the capacitance of node X at the carrier, so that node X takes no signal current and the noise of M2 is suppressed. An L-C network, tuned to resonance and loaded by a de-Q resistor, couples the drain of M2 to the 50 ohm output. A damped decap from VDD to VSS keeps the amplifier stable and its gain steady on its supply bonds.
 
-This release holds the whole amplifier as hand-written SPICE and the core (`lna_core`: M1, M2, Cr, the bias mirror and the cascode gate parts) drawn in Magic from the kit's device generators. Every row is simulated with the extracted core and the other cells as SPICE, at every corner and in the package.
+This release holds the whole amplifier as hand-written SPICE, the core (`lna_core`: M1, M2, Cr, the bias mirror and the cascode gate parts) drawn in Magic from the kit's device generators, and a behavioural model in Verilog-A whose parameters are fitted at each corner from simulations of the extracted core. Every row is simulated with the extracted core and the other cells as SPICE, at every corner and in the package. The datasheet for the engineer who integrates the amplifier is `doc/datasheet.md`.
 
 ```
                    VDD -----------+-------------------------+
@@ -24,7 +24,7 @@ This release holds the whole amplifier as hand-written SPICE and the core (`lna_
 
 ## Results
 
-The figures come from `make signoff` of this release (signoff 1.6c), which runs `signoff run` on both configurations, with the extracted core (`lna_core` from Magic, capacitance only) and the other cells as SPICE. `signoff run signoff/lna_core.toml` ends in SIGNOFF PASS: zero DRC errors, an LVS match, 1015 fF of extracted wiring, 16200 um² of core, S21 of 14.26 dB or more at every corner, and the layout fault caught. `signoff run signoff/lna.toml` ends in SIGNOFF OPEN: every row is met except model_s21_error_db, whose bench comes with the model. Rows marked as the project's own are not in the specification. Each at-row gives the worst over its returns or bonds at that corner.
+The figures come from `make signoff` of this release (signoff 1.6c), which runs `signoff run` on both configurations, with the extracted core (`lna_core` from Magic, capacitance only) and the other cells as SPICE. `signoff run signoff/lna_core.toml` ends in SIGNOFF PASS: zero DRC errors, an LVS match, 1015 fF of extracted wiring, 16200 um² of core, S21 of 14.26 dB or more at every corner, and the layout fault caught. `signoff run signoff/lna.toml` also ends in SIGNOFF PASS: every row is met at every corner, and both planted circuit faults are caught (the divider fault on s21_db, and the supply decap returned to RFGND on model_s21_error_db). `signoff/pending` still lists work of the project's own, which the verdict does not judge: a miss of the two-tone check of the model (see the note on the two-tone run), the power-down mode and one crossing. Rows marked as the project's own are not in the specification. Each at-row gives the worst over its returns or bonds at that corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -41,14 +41,19 @@ The figures come from `make signoff` of this release (signoff 1.6c), which runs 
 | supply power, record (mW) | record | 8.55 | 7.00 | 6.38 | 10.9 |
 | transient gain of a -40 dBm tone after power-up, typical (dB) | 10 min | 14.5 | | | |
 | transient gain of a -40 dBm tone after power-up (dB) | 10 min | 14.5 | 14.3 | 14.5 | 14.7 |
-| idle output, peak to peak (mV) | 1 max | 1.7e-7 | 4.1e-7 | 3.1e-7 | 1.7e-7 |
-| model S21 error (dB) | 1 max | not built | | | |
-| model IIP3, stretch (dBm) | -12 min | not built | | | |
+| idle output, peak to peak (mV) | 1 max | 1.9e-7 | 4.1e-7 | 3.2e-7 | 2.0e-7 |
+| model S21 error (dB) | 1 max | 0.06 | 0.07 | 0.07 | 0.06 |
+| model IIP3, stretch (dBm) | -12 min | 0.5 | 0.4 | 0.0 | -1.0 |
+| model S11 error, worst over the band (dB, own) | 1 max | 0.37 | 0.35 | 0.29 | 0.22 |
+| model noise figure error over the band (dB, own) | 0.3 max | 0.01 | 0.02 | 0.01 | 0.01 |
+| model compression error to 1 dB (dB, own) | 0.2 max | 0.07 | 0.01 | 0.13 | 0.00 |
+| fT of M1 at its bias (GHz, own record) | record | 24.0 | 20.3 | 22.6 | 31.4 |
+| peak fT of M1 (GHz, own record) | record | 57.4 | 46.3 | 60.3 | 68.7 |
 | Rollett K, 20 to 60 GHz (own) | 1 min | 1.04 | 1.03 | 1.04 | 1.04 |
 | \|delta\|, 20 to 60 GHz (own) | 1 max | 0.911 | 0.919 | 0.918 | 0.900 |
-| VDS - VDSAT of M1 (V, own) | 0.15 min | 0.715 | 0.518 | 0.515 | 0.919 |
-| VDS - VDSAT of M2 (V, own) | 0.15 min | 0.859 | 0.831 | 0.915 | 0.879 |
-| VDS - VDSAT of Mb (V, own) | 0.15 min | 0.702 | 0.692 | 0.779 | 0.715 |
+| VDS - VDSAT of M1 (V, own) | 0.15 min | 0.715 | 0.520 | 0.517 | 0.918 |
+| VDS - VDSAT of M2 (V, own) | 0.15 min | 0.859 | 0.833 | 0.917 | 0.878 |
+| VDS - VDSAT of Mb (V, own) | 0.15 min | 0.702 | 0.693 | 0.780 | 0.714 |
 | S21, RFGND return 0.1 and 0.3 nH (dB, own) | 10 min | 14.0 | 13.8 | 14.0 | 14.1 |
 | S11, RFGND return, typical (dB, own) | -10 max | -18.7 | | | |
 | S11, RFGND return (dB, own) | -7 max | -18.7 | -17.6 | -19.7 | -17.8 |
@@ -118,7 +123,7 @@ Each bench is a plain ngspice deck in `benches/`, with 50 ohm ports at the pads,
 | power | 100 ns ramp of VDD and the reference, then two 100 ns windows from 1.6 us | power_mw, i_m1_ma, v_x |
 | tran | the same power-up, a 20 ns idle window from 1.6 us with 2 ps steps, then a -40 dBm tone at 2.44 GHz | idle_mv, gain_db |
 | ft | operating point and a VGS sweep of one finger of M1 at the core's VDS and VSB | ft_bias_ghz, ft_peak_ghz, density_bias_ua_um, density_peak_ua_um |
-| model | command bench (`python3 -m rfmeasure.model`): block decks in `model/`, the fit, and the model's sp, noise and two-tone runs | s21_error_db, s11_band_error_db, nf_band_error_db, iip3_dbm, and each model parameter |
+| model | command bench (`python3 -m rfmeasure.model`): block decks in `model/`, the fit, and the model's sp, noise and two-tone runs | s21_error_db, s11_band_error_db, nf_band_error_db, compression_error_db, iip3_dbm, and each model parameter |
 
 The extracted core renumbers its devices, so no bench probes a device of the amplifier. The op and ft benches read VDSAT, gm and the gate capacitance from their own replicas, each one finger of the extracted device. The model and its fit are described in the note on the behavioural model. The noise figure is the standard one, F = 1 + inoise²/(4·k·290 K·50 ohm), with the source taken at 290 K at every corner. The transient gain is 20·log10(2·Vout/Vsource) from least-squares fits at 2.44 GHz over 48 whole cycles.
 

@@ -70,7 +70,42 @@ The characteristics hold at the four sign-off corners:
 | ss_cold | ss | 1.62 V | -40 C | high |
 | ff_cold | ff | 1.98 V | -40 C | low |
 
-@@CHARACTERISTICS@@
+## Electrical characteristics
+
+The figures come from `make signoff` of this release (`signoff run signoff/lna.toml`, signoff 1.6c), with the drawn core extracted by Magic (capacitance only) and the other cells as SPICE, at the nominal bonds of 0.2 nH on RFGND and VSS and 0.5 nH on VDD. Min and max are taken over the four corners, and typ is tt. IIP3 is the model's, from its two-tone run at each corner. `python3 doc/characteristics.py` prints these tables from that run's `build/signoff/lna/spec/values.csv`.
+
+| Characteristic | Min | Typ | Max | Unit | From |
+|---|---|---|---|---|---|
+| S21 at 2.44 GHz | 14.26 | 14.47 | 14.67 | dB | extracted |
+| S11, worst over the band | -21.2 | -20.1 | -19.3 | dB | extracted |
+| noise figure, worst over the band | 1.61 | 2.11 | 2.58 | dB | extracted |
+| noise figure without the Lr tank | 1.64 | 2.18 | 2.71 | dB | extracted |
+| Rollett K, least from 0.1 to 20 GHz | 1.94 | 2.05 | 2.09 |  | extracted |
+| \|delta\|, greatest from 0.1 to 20 GHz | 0.994 | 0.995 | 0.995 |  | extracted |
+| Rollett K, least from 20 to 60 GHz | 1.03 | 1.04 | 1.04 |  | extracted |
+| transient gain of a -40 dBm tone after power-up | 14.3 | 14.5 | 14.7 | dB | extracted |
+| output with no input after power-up, peak to peak | 1.9e-07 | 1.9e-07 | 4.1e-07 | mV | extracted |
+| supply power with the reference branch | 6.38 | 8.55 | 10.95 | mW | extracted |
+| IIP3 | -1.0 | 0.5 | 0.5 | dBm | model |
+| fT of M1 at its bias | 20.3 | 24.0 | 31.4 | GHz | extracted |
+| peak fT of M1 at its VDS | 46.3 | 57.4 | 68.7 | GHz | extracted |
+| current density of M1 | 12.0 | 14.6 | 17.0 | uA/um | extracted |
+| VDS - VDSAT of M1 | 0.52 | 0.71 | 0.92 | V | extracted |
+| VDS - VDSAT of M2 | 0.83 | 0.86 | 0.92 | V | extracted |
+| supply power, 16 mismatch samples at tt | 8.39 | | 9.19 | mW | extracted |
+
+The noise figure is the standard one, with the source at 290 K at every corner. The specification bounds the supply power at the typical corner only, and the 10.95 mW at ff_cold is recorded, not bound. The bench's reference source draws its current from VDD through 100 kohm, which the supply power includes.
+
+In the package, the same run gives the worst over RFGND bonds of 0.1 and 0.3 nH and over VSS bonds of 0.1 and 0.3 nH with VDD bonds of 0 and 1 nH:
+
+| | tt | ss_hot | ss_cold | ff_cold | Unit |
+|---|---|---|---|---|---|
+| S21 at 2.44 GHz | 14.23 | 14.01 | 14.26 | 14.44 | dB |
+| S11, worst over the band | -17.79 | -17.85 | -18.32 | -16.20 | dB |
+| noise figure, worst over the band | 2.17 | 2.65 | 1.80 | 1.66 | dB |
+| Rollett K, least from 0.1 to 20 GHz | 1.50 | 1.45 | 1.45 | 1.53 |  |
+| Rollett K, least from 20 to 60 GHz | 1.02 | 1.02 | 1.02 | 1.02 |  |
+| change of S21 from no VDD bond to 1 nH | 0.52 | 0.62 | 0.61 | 0.44 | dB |
 
 ## Behavioural model
 
@@ -78,7 +113,30 @@ The characteristics hold at the four sign-off corners:
 
 The sign-off's model bench fits the parameters at each corner from block runs of the extracted core and compares the model with the whole amplifier. The fit is described in the design note on the behavioural model. The model holds the amplifier without its pads, so the pads of 150 fF belong in the test circuit, as in the benches. Its S22 is that of the output match without the drain of M2, so S22 should be taken from the Touchstone files.
 
-@@MODEL@@
+The model's parameters at each corner, from the same run (`parameters.txt` in `build/signoff/lna/spec/model/CORNER/`):
+
+| Parameter | Meaning | tt | ss_hot | ss_cold | ff_cold | Unit |
+|---|---|---|---|---|---|---|
+| rin | input resistance, noiseless | 44.1 | 42.7 | 45.3 | 46.9 | ohm |
+| lin | input inductance | 8.42 | 8.42 | 8.27 | 8.39 | nH |
+| cin | input capacitance | 0.516 | 0.517 | 0.526 | 0.511 | pF |
+| g1 | linear transconductance | 38.6 | 33.9 | 37.8 | 45.9 | mS |
+| g3 | cubic transconductance | -63.7 | -55.6 | -74.5 | -112 | mS/V² |
+| rp | output tank resistance | 235 | 272 | 252 | 202 | ohm |
+| lp | output tank inductance | 6.28 | 6.3 | 6.28 | 6.26 | nH |
+| cp | output tank capacitance | 0 | 0 | 0 | 0 | pF |
+| cs | output series capacitance | 0.658 | 0.742 | 0.742 | 0.58 | pF |
+| in2 | input noise current | 14.1 | 16 | 12.5 | 11.9 | pA/√Hz |
+
+The output block is the match alone, which holds no capacitance of its own at D2, so cp comes out at zero. The drain capacitance of M2 acts through the current into the match, which g1 holds. Against the whole amplifier's transistors, the same run gives:
+
+| | tt | ss_hot | ss_cold | ff_cold | Unit |
+|---|---|---|---|---|---|
+| \|S21 of the model - S21 of the transistors\| at 2.44 GHz | 0.06 | 0.07 | 0.07 | 0.06 | dB |
+| \|worst S11 of the model - that of the transistors\| | 0.37 | 0.35 | 0.29 | 0.22 | dB |
+| \|noise figure of the model - that of the transistors\|, greatest | 0.01 | 0.02 | 0.01 | 0.01 | dB |
+| \|gain compression of the model - that of the transistors\|, to 1 dB | 0.07 | 0.01 | 0.13 | 0.00 | dB |
+
 
 At tt the model's IIP3 is 1.08 dB above that of a two-tone run of the transistors at -30 dBm a tone (+0.47 against -0.61 dBm, `make two-tone`, extracted layout), though its compression follows the transistors' within 0.08 dB up to -10 dBm. The model therefore gives third-order products about 2 dB lower than the transistors do.
 
@@ -98,7 +156,7 @@ The compression curves are those of the front end driving the output match (the 
 
 ## Layout
 
-The drawn core (`lna_core`) measures @@CORE_SIZE@@ and holds M1, M2, Cr, the mirror, Rb, the gate bypass of M2 and its resistors. The coils, Cin, the cascode divider, the output match and the supply decap lie outside it. It is drawn by `layout/lna_core.tcl` from the PDK's device generators, and `signoff run signoff/lna_core.toml` finds it clean in DRC and matched in LVS.
+The drawn core (`lna_core`) measures 225.5 by 71.9 um (16200 um²) and holds M1, M2, Cr, the mirror, Rb, the gate bypass of M2 and its resistors. The coils, Cin, the cascode divider, the output match and the supply decap lie outside it. It is drawn by `layout/lna_core.tcl` from the PDK's device generators, and `signoff run signoff/lna_core.toml` finds it clean in DRC and matched in LVS.
 
 ![Drawn core, generated by make layout-plot from build/layout/lna_core.gds](images/lna_core_layout.png)
 
@@ -113,7 +171,7 @@ The interstage tank comes from a published single-stage cascode LNA at 11 GHz in
 | | 11 GHz design | cacao-tank | Reason |
 |---|---|---|---|
 | M1 and M2 | 57 × 2 um at 0.18 um | 90 fingers of 3.5 um (315 um) at 0.15 um | At a quarter of the carrier the gate must be wider, so that its capacitance sets a moderate input Q with Lg of a few nH. |
-| bias of M1 | near the peak fT of 52 GHz, backed off slightly (gate at 1.05 V) | @@BIAS@@ | At 2.44 GHz an fT of about ten times the carrier keeps the noise figure near 2 dB, and the peak would take some 90 mA in this width, far beyond the 12 mW of supply power. |
+| bias of M1 | near the peak fT of 52 GHz, backed off slightly (gate at 1.05 V) | 14.6 uA/um, fT of 24.0 GHz against a peak of 57.4 GHz at 294 uA/um (ft bench, tt) | At 2.44 GHz an fT of about ten times the carrier keeps the noise figure near 2 dB, and the peak would take some 90 mA in this width, far beyond the 12 mW of supply power. |
 | Lg | 1 nH | 8.6 nH | Resonates the input at 2.44 GHz, centred on the extracted core. |
 | Ls | 250 pH | 0.5 nH, plus the 0.2 nH of the RFGND bond | Sets the real part of the input impedance with the lower fT, the loss of Lg and the gate resistance. |
 | Lr | 1.11 nH | 6 nH | Resonates the 0.76 pF of node X at 2.44 GHz. |
@@ -122,4 +180,4 @@ The interstage tank comes from a published single-stage cascode LNA at 11 GHz in
 | output | Ld 837 pH, matched to 50 ohm | Ld 6 nH at resonance with Cout 0.65 pF, loaded by 300 ohm | The de-Q resistor sets S21 near 14.5 dB, so that the input limits the linearity, and loads the output for stability. |
 | supply | not given | 79 pF through 3.3 ohm from VDD to VSS | Holds K and S21 on VSS bonds of 0.1 to 0.3 nH and VDD bonds up to 1 nH. |
 
-The tank's benefit is smaller at 2.44 GHz than at 11 GHz, because the capacitance of node X loads it less at the lower carrier. The noise figure without the tank is in the characteristics above.
+The tank lowers the noise figure by only 0.03 to 0.13 dB here (the two noise figure rows above), because at 2.44 GHz the capacitance of node X takes a small share of the signal current, and the output resistance of M1 loads node X more than the tank does.
