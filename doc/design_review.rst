@@ -78,7 +78,7 @@ that covers it. Figures come from the extracted core in
        dB of compression.
      - test_fit (a known cubic within 1 %, points past 0.5 dB left out, too few
        clean points fail, garbled input fails). ``make two-tone`` at tt: the
-       model's IIP3 is 1.08 dB above the transistors', a miss of the 1 dB
+       model's IIP3 is 1.24 dB above the transistors', a miss of the 1 dB
        check that signoff/pending lists (M3).
    * - 7
      - A compression sweep of 36 separate transients on the extracted core
@@ -311,7 +311,7 @@ that covers it. Figures come from the extracted core in
      - Each replica is one extracted finger.
      - test_op_replicas. headroom rows and the ft bench's rows at every corner.
    * - M3
-     - ``make two-tone`` at tt. The transistors give an IIP3 of -0.61 dBm at
+     - ``make two-tone`` at tt. The transistors give an IIP3 of -0.77 dBm at
        -30 dBm a tone, and the model fitted to single-tone compression gives
        +0.47 dBm.
      - low
@@ -351,8 +351,9 @@ that covers it. Figures come from the extracted core in
      - The transistors' two-tone window began 20 ns after the tones, before the
        bias had followed them. Later windows gave -0.61 to -0.86 dBm.
      - low
-     - The tones are read from 2.1 us to 2.5 us, 500 ns after they start, and
-       the two 200 ns windows must agree within 0.25 dB.
+     - The tones are read from 2.1 us to 2.5 us, 500 ns after they start and
+       200 ns after the fine time steps start, and the two 200 ns windows must
+       agree within 0.25 dB (-0.76 and -0.77 dBm).
      - ``make two-tone``. test_two_tone_run_refuses_an_unsettled_product.
    * - V8
      - The decap fault moves only the transistor reference. Every figure of

@@ -1,8 +1,4 @@
-"""Model bench: fit the behavioural LNA from block runs and compare it with the transistors.
-
-Runs as the sign-off's command bench, in $SIGNOFF_DIR, with the corner's
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST.
-"""
+"""Behavioural model fitted from block runs of the corner, against the transistors."""
 
 import argparse
 import math

@@ -97,7 +97,7 @@ The input match depends on the inductance from RFGND to the board ground, becaus
 
 The IP holds no ESD protection, and RFIN, the node between Lg and Cin, and RFOUT have no DC path on chip. The pad ring must clamp RFIN, RFOUT, IREF and VDD and define the DC level of RFIN and RFOUT, and a clamp's capacitance at RFIN adds to the 150 fF of pad that the benches assume, which the input match must then absorb.
 
-The reference at IREF is 100 uA from VDD with 100 kohm and 1 pF of source impedance, so about 112 uA reaches the mirror at tt. The benches include that current in the supply power.
+The reference at IREF is 100 uA from VDD with 100 kohm and 1 pF of source impedance, so 110 uA reaches the mirror at tt, where the op bench puts IREF at 0.80 V. The benches include that current in the supply power.
 
 ## Corners
 

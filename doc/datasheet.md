@@ -44,7 +44,7 @@ Every figure in this datasheet names the run that made it and says whether it co
 
 The inductance from RFGND to the board ground adds to Ls in the degeneration of M1, so the input match depends on it. That calls for several parallel down-bonds or a bump, because one ordinary bond wire of about 1 nH gives only -10.4 dB of S11 and 10.96 dB of S21 at tt (`signoff sim signoff/lna.toml sp --corner tt --at return_inductance=1n`, extracted layout). VSS also needs a short bond, because the gate bypass of M2 returns to it. The supply decap returns the RF current of Ld to VSS, so a long VDD bond moves S21 by less than 1 dB.
 
-About 112 uA of the reference reaches the mirror at tt, because the source resistance of 100 kohm adds the current of the mirror's gate voltage. The benches include the reference branch in the supply power.
+The source resistance of 100 kohm adds (VDD - V(IREF))/100 kohm to the reference, so 110 uA reaches the mirror at tt, where the op bench puts IREF at 0.80 V (extracted layout). The benches include the reference branch in the supply power.
 
 The IP contains no ESD protection, and RFIN, the node between Lg and Cin, and RFOUT have no DC path on chip. The pad ring must clamp RFIN, RFOUT, IREF and VDD and set the DC level of RFIN and RFOUT. A clamp's capacitance at RFIN adds to the 150 fF of pad that the characteristics below assume, and the input match must then absorb it.
 
@@ -138,7 +138,7 @@ The output block is the match alone, which holds no capacitance of its own at D2
 | \|gain compression of the model - that of the transistors\|, to 1 dB | 0.07 | 0.01 | 0.13 | 0.00 | dB |
 
 
-At tt the model's IIP3 is 1.08 dB above that of a two-tone run of the transistors at -30 dBm a tone (+0.47 against -0.61 dBm, `make two-tone`, extracted layout), though its compression follows the transistors' within 0.08 dB up to -10 dBm. The model therefore gives third-order products about 2 dB lower than the transistors do.
+At tt the model's IIP3 is 1.24 dB above that of a two-tone run of the transistors at -30 dBm a tone (+0.47 against -0.77 dBm, `make two-tone`, extracted layout), though its compression follows the transistors' within 0.08 dB up to -10 dBm. The model therefore gives third-order products about 2.5 dB lower than the transistors do, and the transistors' IIP3 of -0.77 dBm is the figure to design with.
 
 ## Typical characteristics
 
