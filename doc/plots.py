@@ -15,9 +15,8 @@ from matplotlib.lines import Line2D
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rfmeasure import BAND_START, BAND_STOP, FREQUENCY_TOLERANCE, MeasureError, raw
-from rfmeasure.noise import noise_factor
+from rfmeasure.noise import noise_figure_db
 from rfmeasure.sparams import SPLIT, stability, two_port
-from rfmeasure.sweep import check_ascending
 from rfmeasure.touchstone import merge
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -78,20 +77,10 @@ def plot_s_parameters(spec, axes):
     two_legends(axes, "lower left", [(label, style) for label, style, _ in styles], "lower right")
 
 
-def noise_figure_db(path):
-    plot = raw.read(path)
-    frequency = plot.real_vector("frequency")
-    density = plot.real_vector("inoise_spectrum")
-    check_ascending(frequency, path)
-    if np.any(density < 0):
-        raise MeasureError(f"{path}: inoise_spectrum holds negative values")
-    return frequency, 10 * np.log10(noise_factor(density, SOURCE_OHMS))
-
-
 def plot_noise_figure(spec, axes):
     for corner in CORNERS:
         for bench, style in (("noise", "-"), ("noise_no_tank", "--")):
-            frequency, figure_db = noise_figure_db(spec / bench / corner / "noise.raw")
+            frequency, figure_db = noise_figure_db(raw.read(spec / bench / corner / "noise.raw"), SOURCE_OHMS)
             axes.plot(frequency / 1e9, figure_db, color=COLORS[corner], linestyle=style)
 
     # room above the curves for the legends

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from rfmeasure import BAND_START, BAND_STOP, CENTER, MeasureError, fit, raw, report
-from rfmeasure.noise import noise_factor
+from rfmeasure.noise import noise_figure_db
 from rfmeasure.sweep import covering, point_at
 from rfmeasure.transient import fit_tone, time_axis
 
@@ -106,8 +106,8 @@ def fit_front(folder):
     g1 = abs(drain[center]) / capacitor
 
     noise = raw.read(folder / "front_noise.raw")
-    noise_frequency, density = band_vector(noise, "inoise_spectrum")
-    figure = 10 * np.log10(noise_factor(density.real[point_at(noise_frequency, CENTER, noise.path)], SOURCE_OHMS))
+    noise_frequency, figure = noise_figure_db(noise, SOURCE_OHMS, BAND_START, BAND_STOP)
+    figure = figure[point_at(noise_frequency, CENTER, noise.path)]
     return {"rin": rlc["r"], "lin": rlc["l"], "cin": rlc["c"], "g1": g1}, capacitor, float(figure)
 
 
@@ -176,9 +176,7 @@ def s_band(folder, name):
 
 
 def nf_band(folder, name):
-    plot = raw.read(folder / name)
-    frequency, density = band_vector(plot, "inoise_spectrum")
-    return frequency, 10 * np.log10(noise_factor(density.real, SOURCE_OHMS))
+    return noise_figure_db(raw.read(folder / name), SOURCE_OHMS, BAND_START, BAND_STOP)
 
 
 def agreement(s21_model, s21_transistors, s11_model, s11_transistors, nf_model, nf_transistors):
