@@ -13,9 +13,9 @@ rload rfout_pad 0 50
 * the core may be an extracted netlist whose devices are renumbered, so vdsat
 * is read from these copies, which the behavioural sources bias without
 * loading the amplifier
-* each replica is one finger as extracted, because the kit shifts the threshold
-* with the instance width, so a copy of the whole nf=90 device draws 4 to 5 %
-* off the 90 extracted fingers at ss and ff
+* each replica is one finger as extracted, because the kit scales its corner
+* threshold shift with the instance width, so a copy of the whole nf=90
+* device would not take the shift of the extracted fingers at ss and ff
 bm1_drain m1_drain 0 v=v(xdut.xfront.x)
 bm1_gate m1_gate 0 v=v(xdut.xfront.g1)
 bm1_source m1_source 0 v=v(xdut.xfront.s1)

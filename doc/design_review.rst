@@ -338,7 +338,7 @@ that covers it. Figures come from the extracted core in
    * - V5
      - The noise of the front end was taken at the current into the match, so
        the noise of the match itself was left out, and the model's noise
-       figure was 0.04 to 0.07 dB low.
+       figure came out low.
      - low
      - .noise at the output of the front end's deck, which holds the match.
      - model_nf_band_error_db at every corner.
@@ -349,7 +349,7 @@ that covers it. Figures come from the extracted core in
      - The recorded ``make two-tone`` run.
    * - V7
      - The transistors' two-tone window began 20 ns after the tones, before the
-       bias had followed them. Later windows gave -0.61 to -0.86 dBm.
+       bias had followed them, so the figure moved with the window's start.
      - low
      - The tones are read from 2.1 us to 2.5 us, 500 ns after they start and
        200 ns after the fine time steps start, and the two 200 ns windows must

@@ -75,7 +75,7 @@ g1 is fitted at 2.44 GHz, so ``model_s21_error_db`` checks the fitted input
 and output networks and the way the block decks tie the blocks together, and
 not the cubic or the noise. The compression, noise and S11 rows check those.
 The model is unilateral. Its S12 is zero, where the transistors give about
--33 dB at 2.44 GHz, so K of the model is meaningless, and stability must be
+-33 dB at 2.44 GHz (``whole_sp.raw`` of the model bench at tt), so K of the model is meaningless, and stability must be
 judged on the transistors or on the Touchstone files.
 
 First cut

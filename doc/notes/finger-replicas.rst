@@ -15,7 +15,7 @@ kit's nfet_01v8 scales its corner threshold shift with the instance width by
 (0.035·7/w + 0.965). A finger of 3.5 um takes 1.035 times the corner shift and
 the whole nf = 90 instance 0.966 times, so at ss and ff the copied replica
 sat 7 % of the corner shift away from the devices that the sign-off
-simulates, and its current and VDSAT differed from theirs by a few percent.
+simulates.
 The same factor separates the schematic of the core from its extraction at
 those corners.
 

@@ -42,11 +42,11 @@ The figures come from `make signoff` of this release (signoff 1.6c), which runs 
 | transient gain of a -40 dBm tone after power-up, typical (dB) | 10 min | 14.5 | | | |
 | transient gain of a -40 dBm tone after power-up (dB) | 10 min | 14.5 | 14.3 | 14.5 | 14.7 |
 | idle output, peak to peak (mV) | 1 max | 1.9e-7 | 4.1e-7 | 3.2e-7 | 2.0e-7 |
-| model S21 error (dB) | 1 max | 0.06 | 0.07 | 0.07 | 0.06 |
-| model IIP3, stretch (dBm) | -12 min | 0.5 | 0.4 | 0.0 | -1.0 |
-| model S11 error, worst over the band (dB, own) | 1 max | 0.37 | 0.35 | 0.29 | 0.22 |
-| model noise figure error over the band (dB, own) | 0.3 max | 0.01 | 0.02 | 0.01 | 0.01 |
-| model compression error to 1 dB (dB, own) | 0.2 max | 0.07 | 0.01 | 0.13 | 0.00 |
+| model S21 error (dB, model against extracted) | 1 max | 0.06 | 0.07 | 0.07 | 0.06 |
+| model IIP3, stretch (dBm, model) | -12 min | 0.5 | 0.4 | 0.0 | -1.0 |
+| model S11 error, worst over the band (dB, model against extracted, own) | 1 max | 0.37 | 0.35 | 0.29 | 0.22 |
+| model noise figure error over the band (dB, model against extracted, own) | 0.3 max | 0.01 | 0.02 | 0.01 | 0.01 |
+| model compression error to 1 dB (dB, model against extracted, own) | 0.2 max | 0.07 | 0.01 | 0.13 | 0.00 |
 | fT of M1 at its bias (GHz, own record) | record | 24.0 | 20.3 | 22.6 | 31.4 |
 | peak fT of M1 (GHz, own record) | record | 57.4 | 46.3 | 60.3 | 68.7 |
 | Rollett K, 20 to 60 GHz (own) | 1 min | 1.04 | 1.03 | 1.04 | 1.04 |
