@@ -1,6 +1,15 @@
-* reference source impedance, 100 uA source in the deck
-rreference vdd iref 100k
-creference vdd iref 1p
+* reference, 100 uA with 100 kohm and 1 pF, from the ip's vdd or the board supply
+* the source gives up its current as iref nears its supply, as the pmos mirror
+* of a bias generator does, so that an open reference switch sees no 12 V
+.param reference_current=100u reference_return=0
+rreference_ip reference_supply vdd {reference_return == 0 ? 1m : 1T}
+rreference_board reference_supply supply {reference_return == 0 ? 1T : 1m}
+breference reference_supply iref i={reference_current}*tanh((v(reference_supply)-v(iref))/50m)
+rreference reference_supply iref 100k
+creference reference_supply iref 1p
+
+* enable from the sequencer's cmos output, 1 kohm
+ren en_source en 1k
 
 * ground return of rfgnd at q of 10
 .param return_inductance=0.2n

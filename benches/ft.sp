@@ -3,8 +3,8 @@ cacao-tank transit frequency of m1 at its bias and at its peak
 .include environment.spice
 
 vsupply supply 0 {vdd}
-ireference vdd iref 100u
-xdut rfin_pad rfout_pad vdd vss rfgnd iref lna
+ven en_source 0 {vdd}
+xdut rfin_pad rfout_pad vdd vss rfgnd iref en lna
 
 rsource rfin_pad 0 50
 rload rfout_pad 0 50

@@ -3,8 +3,8 @@ cacao-tank noise figure across the band, lr left out
 .include environment.spice
 
 vsupply supply 0 {vdd}
-ireference vdd iref 100u
-xdut rfin_pad rfout_pad vdd vss rfgnd iref lna
+ven en_source 0 {vdd}
+xdut rfin_pad rfout_pad vdd vss rfgnd iref en lna
 
 vsource source 0 dc 0 ac 1
 rsource source rfin_pad 50 noisy=0

@@ -4,8 +4,8 @@ cacao-tank supply power after power-up
 
 * 100 ns ramp of supply and reference
 vsupply supply 0 pwl(0 0 100n {vdd})
-ireference vdd iref pwl(0 0 100n 100u)
-xdut rfin_pad rfout_pad vdd vss rfgnd iref lna
+ven en_source 0 pwl(0 0 100n {vdd})
+xdut rfin_pad rfout_pad vdd vss rfgnd iref en lna
 
 rsource rfin_pad 0 50
 rload rfout_pad 0 50

@@ -3,8 +3,8 @@ cacao-tank power-up, idle output and a -40 dBm tone
 .include environment.spice
 
 vsupply supply 0 pwl(0 0 100n {vdd})
-ireference vdd iref pwl(0 0 100n 100u)
-xdut rfin_pad rfout_pad vdd vss rfgnd iref lna
+ven en_source 0 pwl(0 0 100n {vdd})
+xdut rfin_pad rfout_pad vdd vss rfgnd iref en lna
 
 * -40 dBm available from 50 ohm is 6.325 mV of open-circuit amplitude
 vsource source 0 dc 0 sin(0 6.325m 2.44e9 1.62u)

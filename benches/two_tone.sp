@@ -3,8 +3,8 @@ cacao-tank two tones at 2.435 and 2.445 GHz after power-up
 .include environment.spice
 
 vsupply supply 0 pwl(0 0 100n {vdd})
-ireference vdd iref pwl(0 0 100n 100u)
-xdut rfin_pad rfout_pad vdd vss rfgnd iref lna
+ven en_source 0 pwl(0 0 100n {vdd})
+xdut rfin_pad rfout_pad vdd vss rfgnd iref en lna
 
 * power available from 50 ohm in each tone
 .param tone_dbm=-30

@@ -1,7 +1,18 @@
-.subckt cascode_bias vdd casb vss
+.subckt cascode_bias vdd casb en enb vss
+
+* enable inverter
+xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1
++ ad=0.58 as=0.58 pd=2.58 ps=2.58
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=1.58 ps=1.58
+
+* divider switch, in the upper leg so that casb falls to vss in power-down
+* and node x follows it. about 190 ohm on, taken out of the upper resistor
+xsdiv top enb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=4
++ ad=2.9 as=4.35 pd=1.16 ps=11.74
 
 * divider, casb at about 0.94 vdd, 47 uA at 1.8 V
-xrtop vdd casb vss sky130_fd_pr__res_high_po_0p69 l=3.8
+xrtop top casb vss sky130_fd_pr__res_high_po_0p69 l=3.4
 xrbot casb vss vss sky130_fd_pr__res_high_po_0p69 l=76
 
 * bypass, 10.1 pF

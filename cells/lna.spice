@@ -6,7 +6,7 @@
 
 .param cin_bottom=50f
 
-.subckt lna_front rfin d2 vdd vss rfgnd iref
+.subckt lna_front rfin d2 vdd vss rfgnd iref en
 
 * input match
 * cin follows lg, so that its bottom plate hangs behind the coil and not on
@@ -31,8 +31,8 @@ xlr x t coil l=6n
 * cascode gate wiring, not extracted
 lcasb casb_bias casb 150p
 
-xcore g1 s1 x t d2 casb iref vss lna_core
-xbias vdd casb_bias vss cascode_bias
+xcore g1 s1 x t d2 casb iref enb vss lna_core
+xbias vdd casb_bias en enb vss cascode_bias
 
 * routes from the core's ports to the coils and cin, outside the core
 cwire_g1 g1 vss 10f
@@ -41,6 +41,7 @@ cwire_x x vss 10f
 cwire_t t vss 5f
 cwire_d2 d2 vss 10f
 cwire_casb casb vss 3f
+cwire_enb enb vss 5f
 
 * bottom plate of cin, which the kit's model leaves out
 * three 29 um units at 12.37 aF/um2 and 40.99 aF/um of metal 3 to substrate,
@@ -48,8 +49,8 @@ cwire_casb casb vss 3f
 cbottom_cin in vss {cin_bottom}
 .ends lna_front
 
-.subckt lna rfin rfout vdd vss rfgnd iref
-xfront rfin d2 vdd vss rfgnd iref lna_front
+.subckt lna rfin rfout vdd vss rfgnd iref en
+xfront rfin d2 vdd vss rfgnd iref en lna_front
 xmatch vdd d2 rfout vss output_match
 xdecap vdd vss supply_decap
 .ends lna

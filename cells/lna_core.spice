@@ -1,4 +1,4 @@
-.subckt lna_core g1 s1 x t d2 casb iref vss
+.subckt lna_core g1 s1 x t d2 casb iref enb vss
 
 * input device, 90 fingers of 3.5 um at 4.6 mA (14.6 uA/um), fT of 24 GHz at tt
 * against a peak of 57 GHz near 290 uA/um (ft bench), backed off for noise and power
@@ -30,14 +30,25 @@ xcr4 t vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcr5 t vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcr6 t vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
+* reference switch, open in power-down
+* a pmos with its well on iref, because an nmos with its gate at vdd stays in
+* weak inversion at ss and 1.62 V. its on-resistance also keeps the iref line
+* outside the ip off the mirror bypass at rf
+xsref mirror enb iref iref sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2
++ ad=1.45 as=2.9 pd=0.58 ps=11.16
+
+* power-down pull-down of the mirror, and through rb of the gate of m1
+xspd mirror enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=1.58 ps=1.58
+
 * mirror, 2 fingers of m1's unit for a 1:45 ratio
-xmb iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7 nf=2
+xmb mirror mirror vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7 nf=2
 + ad=1.015 as=2.03 pd=0.58 ps=8.16
 
 * mirror gate bypass, 2.5 pF
-xcb1 iref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcb2 iref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcb1 mirror vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcb2 mirror vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * feed to m1 gate, 20 kohm keeps its noise out of the match
-xrb iref g1 vss sky130_fd_pr__res_high_po_0p69 l=42
+xrb mirror g1 vss sky130_fd_pr__res_high_po_0p69 l=42
 .ends lna_core

@@ -2,11 +2,11 @@ cacao-tank model block, front end into the output match
 .include blocks.spice
 
 vsupply supply 0 {vdd}
-ireference vdd iref 100u
+ven en_source 0 {vdd}
 xdecap vdd vss supply_decap
 
 * current from the drain of m2 into the match
-xfront rfin_ip d2 vdd vss rfgnd iref lna_front
+xfront rfin_ip d2 vdd vss rfgnd iref en lna_front
 vdrain d2 d2_match dc 0
 xmatch vdd d2_match rfout_pad vss output_match
 

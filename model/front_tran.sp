@@ -2,10 +2,10 @@ cacao-tank model block, compression of the front end after one power-up
 .include blocks.spice
 
 vsupply supply 0 pwl(0 0 100n {vdd})
-ireference vdd iref pwl(0 0 100n 100u)
+ven en_source 0 pwl(0 0 100n {vdd})
 xdecap vdd vss supply_decap
 
-xfront rfin_pad d2 vdd vss rfgnd iref lna_front
+xfront rfin_pad d2 vdd vss rfgnd iref en lna_front
 vdrain d2 d2_match dc 0
 xmatch vdd d2_match rfout_pad vss output_match
 rload rfout_pad 0 50
