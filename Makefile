@@ -29,7 +29,7 @@ gate-route:
 # variants of the design on patched copies, whose rows may fail
 STUDIES := study-no_gate_bypass study-first_gate_loop study-first_input_match \
 	study-release1_input study-divider_070 study-release1_output study-no_supply_decap \
-	study-undamped_decap study-small_decap study-model_shorted_drain
+	study-undamped_decap study-small_decap study-model_shorted_drain study-reference_line
 BONDS := --at vdd_bond=0,1n --at vss_bond=0.1n,0.3n
 .PHONY: studies $(STUDIES)
 
@@ -62,6 +62,10 @@ study-small_decap: layout
 
 study-model_shorted_drain: layout
 	sh studies/study.sh --extracted model_shorted_drain model tt s21_error_db,s11_band_error_db,nf_band_error_db
+
+study-reference_line:
+	sh studies/study.sh reference_line sp tt,ff_cold k_min,k_min_60ghz \
+	    --at reference_return=0,1 --at vdd_bond=1n --at vss_bond=0.3n
 
 # one after another, so that a study never takes more than two cores
 studies:

@@ -3,7 +3,8 @@ cacao-tank s-parameters
 .include environment.spice
 
 vsupply supply 0 {vdd}
-ven en_source 0 {vdd}
+.param enable=1
+ven en_source 0 {enable*vdd}
 vport1 rfin_pad 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout_pad 0 dc 0 ac 0 portnum 2 z0 50
 xdut rfin_pad rfout_pad vdd vss rfgnd iref en lna

@@ -42,8 +42,9 @@ def measure(wide_plot, band_plot, input_port, output_port):
     in_band = covering(band.f, BAND_START, BAND_STOP, band_plot.path)
     if band.s[center, 1, 0] == 0:
         raise MeasureError(f"{band_plot.path}: S21 is zero at {gigahertz(CENTER)}")
-    if np.any(band.s[in_band, 0, 0] == 0):
-        raise MeasureError(f"{band_plot.path}: S11 is zero in the band, its level in dB is undefined")
+    for index, name in ((0, "S11"), (1, "S22")):
+        if np.any(band.s[in_band, index, index] == 0):
+            raise MeasureError(f"{band_plot.path}: {name} is zero in the band, its level in dB is undefined")
 
     low = covering(wide.f, WIDE_START, SPLIT, wide_plot.path)
     high = covering(wide.f, SPLIT, WIDE_STOP, wide_plot.path)
@@ -52,6 +53,7 @@ def measure(wide_plot, band_plot, input_port, output_port):
     return {
         "s21_db": float(band.s_db[center, 1, 0]),
         "s11_band_db": float(band.s_db[in_band, 0, 0].max()),
+        "s22_band_db": float(band.s_db[in_band, 1, 1].max()),
         "k_min": float(k[low].min()),
         "delta_max": float(delta[low].max()),
         "k_min_60ghz": float(k[high].min()),

@@ -105,7 +105,7 @@ def test_ngspice_amplifier_ports_in_both_orders(amplifier_runs, rfmeasure):
     wrong_way = rfmeasure("sp", swapped).figures
 
     assert straight.keys() == crossed.keys() == {
-        "s21_db", "s11_band_db", "k_min", "delta_max", "k_min_60ghz", "delta_max_60ghz"
+        "s21_db", "s11_band_db", "s22_band_db", "k_min", "delta_max", "k_min_60ghz", "delta_max_60ghz"
     }
     for name, value in straight.items():
         assert crossed[name] == pytest.approx(value, rel=1e-5), name
@@ -165,6 +165,7 @@ def expected_figures(wide, band):
     figures = {
         "s21_db": decibels(band["21"][center]),
         "s11_band_db": decibels(band["11"][in_band]).max(),
+        "s22_band_db": decibels(band["22"][in_band]).max(),
         "k_min": k[low].min(),
         "delta_max": delta[low].max(),
         "k_min_60ghz": k[high].min(),
@@ -215,7 +216,7 @@ def synthetic_run(raw_file, tmp_path):
 
 def test_synthetic_run_passes(synthetic_run, rfmeasure):
     figures = rfmeasure("sp", synthetic_run()).figures
-    assert len(figures) == 6
+    assert len(figures) == 7
 
 
 def band_with_centre(centre):
