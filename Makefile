@@ -29,7 +29,8 @@ gate-route:
 # variants of the design on patched copies, whose rows may fail
 STUDIES := study-no_gate_bypass study-first_gate_loop study-first_input_match \
 	study-release1_input study-divider_070 study-release1_output study-no_supply_decap \
-	study-undamped_decap study-small_decap study-model_shorted_drain study-reference_line
+	study-undamped_decap study-small_decap study-model_shorted_drain study-reference_line \
+	study-release3_output
 BONDS := --at vdd_bond=0,1n --at vss_bond=0.1n,0.3n
 .PHONY: studies $(STUDIES)
 
@@ -66,6 +67,9 @@ study-model_shorted_drain: layout
 study-reference_line:
 	sh studies/study.sh reference_line sp tt,ff_cold k_min,k_min_60ghz \
 	    --at reference_return=0,1 --at vdd_bond=1n --at vss_bond=0.3n
+
+study-release3_output:
+	sh studies/study.sh release3_output sp tt,ff_cold s21_db,s22_band_db
 
 # one after another, so that a study never takes more than two cores
 studies:
