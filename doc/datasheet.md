@@ -13,22 +13,26 @@ Every figure in this datasheet names the run that made it and says whether it co
                                   |                  (79 pF, 3.3 ohm)
                      D2 ----------+---- Cout -- RFOUT        |
                                   M2 -- Rg2 -- bypass -- Rdeq -- 150 pH -- CASB
-                                  |              |                     (cascode_bias)
+                                  |              |                (cascode_bias: Sdiv, divider)
                                   |            Cbyp -- VSS
                      X  ----------+---- Lr ---- Cr ---- VSS
                                   |
    RFIN -- Lg -- Cin -- Rgate -- G1 M1
                                  |  |
-   IREF -- Mb (diode) -- Rb -----+  S1 -- Ls -- RFGND
+                                 Rb S1 -- Ls -- RFGND
+                                 |
+   IREF -- Sref -------------- mirror -- Mb (diode), Spd to VSS
+
+   EN -- inverter (cascode_bias) -- ENB, the gate of Sref, Spd and Sdiv
 ```
 
 | Block | Cell | Contents |
 |---|---|---|
 | input match | `lna_front` in `cells/lna.spice` | Lg 8.6 nH, Cin 5.0 pF (three MIM units), Ls 0.5 nH |
-| core (drawn) | `lna_core` | M1 and M2 (90 fingers of 3.5 um at 0.15 um), Cr 10.1 pF, Mb (1:45), Rb, the M2 gate bypass (2.5 pF) with Rdeq 10 ohm and Rg2 12 ohm |
+| core (drawn) | `lna_core` | M1 and M2 (90 fingers of 3.5 um at 0.15 um), Cr 10.1 pF, Mb (1:45), Rb, the M2 gate bypass (2.5 pF) with Rdeq 10 ohm and Rg2 12 ohm, Sref and Spd |
 | interstage tank | `lna_front` | Lr 6 nH, with Cr in the core |
-| cascode gate bias | `cascode_bias` | poly divider to 0.94 VDD, 10.1 pF bypass |
-| output match | `output_match` | Ld 6 nH, Rload 300 ohm, Cout 0.65 pF |
+| cascode gate bias | `cascode_bias` | poly divider to 0.94 VDD with Sdiv at VDD, 10.1 pF bypass, the enable inverter |
+| output match | `output_match` | Ld 5.2 nH, Rload 240 ohm, Cout 0.88 pF |
 | supply decoupling | `supply_decap` | 79 pF of MIM through 3.3 ohm |
 
 ## Ports
@@ -37,16 +41,23 @@ Every figure in this datasheet names the run that made it and says whether it co
 |---|---|---|---|
 | RFIN | input | 50 ohm RF input, DC-blocked on chip by Cin | 2.400 to 2.4835 GHz |
 | RFOUT | output | 50 ohm RF output, DC-blocked on chip by Cout | |
-| VDD | supply | supply of the amplifier and its bias | 1.62 to 1.98 V, bonded through 0 to 1 nH |
-| VSS | ground | ground of every block except the source return of M1 | bonded through 0.1 to 0.3 nH |
-| RFGND | ground | source return of M1 through Ls | bonded on its own through 0.1 to 0.3 nH |
-| IREF | input | bias reference current, sunk into the mirror | 100 uA from VDD with a source impedance of 100 kohm in parallel with 1 pF |
+| VDD | supply | supply of the amplifier and its bias | 1.62 to 1.98 V |
+| VSS | ground | ground of every block except the source return of M1 | |
+| RFGND | ground | source return of M1 through Ls | |
+| IREF | input | bias reference current, sunk into the mirror through Sref | 80 to 120 uA, from a source that holds its current with 0.37 V across it |
+| EN | input | enable, 1.8 V CMOS level, high to amplify and low for power-down | VSS to VDD, always driven (no pull on chip) |
 
-The inductance from RFGND to the board ground adds to Ls in the degeneration of M1, so the input match depends on it. That calls for several parallel down-bonds or a bump, because one ordinary bond wire of about 1 nH gives only -10.4 dB of S11 and 10.96 dB of S21 at tt (`signoff sim signoff/lna.toml sp --corner tt --at return_inductance=1n`, extracted layout). VSS also needs a short bond, because the gate bypass of M2 returns to it. The supply decap returns the RF current of Ld to VSS, so a long VDD bond moves S21 by less than 1 dB.
+| Bond | Nominal | Allowed range | Bench parameter |
+|---|---|---|---|
+| RFGND to board ground | 0.2 nH, Q of 10 | 0.1 to 0.3 nH | `return_inductance` |
+| VSS to board ground | 0.2 nH, 0.3 ohm a nH | 0.1 to 0.3 nH | `vss_bond` |
+| VDD from the board supply | 0.5 nH, 0.3 ohm a nH | 0 to 1 nH | `vdd_bond` |
 
-The source resistance of 100 kohm adds (VDD - V(IREF))/100 kohm to the reference, so 110 uA reaches the mirror at tt, where the op bench puts IREF at 0.80 V (extracted layout). The benches include the reference branch in the supply power.
+The inductance from RFGND to the board ground adds to Ls in the degeneration of M1, so the input match depends on it. That calls for several parallel down-bonds or a bump. VSS also needs a short bond, because the gate bypass of M2 returns to it. The supply decap returns the RF current of Ld to VSS, so a long VDD bond moves S21 by less than 1 dB.
 
-The IP contains no ESD protection, and RFIN, the node between Lg and Cin, and RFOUT have no DC path on chip. The pad ring must clamp RFIN, RFOUT, IREF and VDD and set the DC level of RFIN and RFOUT. A clamp's capacitance at RFIN adds to the 150 fF of pad that the characteristics below assume, and the input match must then absorb it.
+The reference source's impedance (100 kohm in parallel with 1 pF in the benches) may return to the IP's VDD or to the board supply ahead of the VDD bond. The on-resistance of Sref keeps that line off the mirror bypass at RF, so the amplifier's stability does not depend on where it returns. The source sees IREF at up to VDD - 0.37 V (ss_cold) while amplifying, and it must not drive IREF above its own supply in power-down, when Sref is open.
+
+The IP contains no ESD protection, and RFIN, the node between Lg and Cin, and RFOUT have no DC path on chip. The pad ring must clamp RFIN, RFOUT, IREF, EN and VDD and set the DC level of RFIN and RFOUT. A clamp's capacitance at RFIN adds to the 150 fF of pad that the characteristics below assume, and the input match must then absorb it.
 
 ## Operating conditions
 
@@ -54,7 +65,7 @@ The IP contains no ESD protection, and RFIN, the node between Lg and Cin, and RF
 |---|---|---|---|---|
 | supply VDD | 1.62 | 1.80 | 1.98 | V |
 | junction temperature | -40 | 27 | 85 | C |
-| reference current at IREF | | 100 | | uA |
+| reference current at IREF | 80 | 100 | 120 | uA |
 | RFGND bond inductance | 0.1 | 0.2 | 0.3 | nH |
 | VSS bond inductance | 0.1 | 0.2 | 0.3 | nH |
 | VDD bond inductance | 0 | 0.5 | 1 | nH |
@@ -70,42 +81,41 @@ The characteristics hold at the four sign-off corners:
 | ss_cold | ss | 1.62 V | -40 C | high |
 | ff_cold | ff | 1.98 V | -40 C | low |
 
+## Absolute maximum ratings
+
+<!-- absolute maximum -->
+
 ## Electrical characteristics
 
-The figures come from `make signoff` of this release (`signoff run signoff/lna.toml`, signoff 1.6c), with the drawn core extracted by Magic (capacitance only) and the other cells as SPICE, at the nominal bonds of 0.2 nH on RFGND and VSS and 0.5 nH on VDD. Min and max are taken over the four corners, and typ is tt. IIP3 is the model's, from its two-tone run at each corner. `python3 doc/characteristics.py` prints these tables from that run's `build/signoff/lna/spec/values.csv`.
+The figures come from `make signoff` of this release (`signoff run signoff/lna.toml`), with the drawn core extracted by Magic (capacitance only) and the other cells as SPICE, at the nominal bonds of 0.2 nH on RFGND and VSS and 0.5 nH on VDD and a reference of 100 uA. Min and max are taken over the four corners, and typ is tt. The limit column gives the specification's limit, or the project's own where the row is not in the specification, and "record" where a figure is recorded without a limit. IIP3 is the model's, from its two-tone run at each corner. `python3 doc/characteristics.py --write` prints these tables from that run's `build/signoff/lna/spec/values.csv`.
 
-| Characteristic | Min | Typ | Max | Unit | From |
-|---|---|---|---|---|---|
-| S21 at 2.44 GHz | 14.26 | 14.47 | 14.67 | dB | extracted |
-| S11, worst over the band | -21.2 | -20.1 | -19.3 | dB | extracted |
-| noise figure, worst over the band | 1.61 | 2.11 | 2.58 | dB | extracted |
-| noise figure without the Lr tank | 1.64 | 2.18 | 2.71 | dB | extracted |
-| Rollett K, least from 0.1 to 20 GHz | 1.94 | 2.05 | 2.09 |  | extracted |
-| \|delta\|, greatest from 0.1 to 20 GHz | 0.994 | 0.995 | 0.995 |  | extracted |
-| Rollett K, least from 20 to 60 GHz | 1.03 | 1.04 | 1.04 |  | extracted |
-| transient gain of a -40 dBm tone after power-up | 14.3 | 14.5 | 14.7 | dB | extracted |
-| output with no input after power-up, peak to peak | 1.9e-07 | 1.9e-07 | 4.1e-07 | mV | extracted |
-| supply power with the reference branch | 6.38 | 8.55 | 10.95 | mW | extracted |
-| IIP3 | -1.0 | 0.5 | 0.5 | dBm | model |
-| fT of M1 at its bias | 20.3 | 24.0 | 31.4 | GHz | extracted |
-| peak fT of M1 at its VDS | 46.3 | 57.4 | 68.7 | GHz | extracted |
-| current density of M1 | 12.0 | 14.6 | 17.0 | uA/um | extracted |
-| VDS - VDSAT of M1 | 0.52 | 0.71 | 0.92 | V | extracted |
-| VDS - VDSAT of M2 | 0.83 | 0.86 | 0.92 | V | extracted |
-| supply power, 16 mismatch samples at tt | 8.39 | | 9.19 | mW | extracted |
+<!-- table characteristics: generated by python3 doc/characteristics.py --write -->
+<!-- end of table characteristics -->
 
-The noise figure is the standard one, with the source at 290 K at every corner. The specification bounds the supply power at the typical corner only, and the 10.95 mW at ff_cold is recorded, not bound. The bench's reference source draws its current from VDD through 100 kohm, which the supply power includes.
+The noise figure is the standard one, with the source at 290 K at every corner. The specification bounds the supply power at the typical corner only, so the figure at ff_cold is recorded, not bound. The supply power includes the reference branch.
 
-In the package, the same run gives the worst over RFGND bonds of 0.1 and 0.3 nH and over VSS bonds of 0.1 and 0.3 nH with VDD bonds of 0 and 1 nH:
+## Power-down
 
-| | tt | ss_hot | ss_cold | ff_cold | Unit |
-|---|---|---|---|---|---|
-| S21 at 2.44 GHz | 14.23 | 14.01 | 14.26 | 14.44 | dB |
-| S11, worst over the band | -17.79 | -17.85 | -18.32 | -16.20 | dB |
-| noise figure, worst over the band | 2.17 | 2.65 | 1.80 | 1.66 | dB |
-| Rollett K, least from 0.1 to 20 GHz | 1.50 | 1.45 | 1.45 | 1.53 |  |
-| Rollett K, least from 20 to 60 GHz | 1.02 | 1.02 | 1.02 | 1.02 |  |
-| change of S21 from no VDD bond to 1 nH | 0.52 | 0.62 | 0.61 | 0.44 | dB |
+EN low opens Sref, so the reference and its source impedance no longer reach the mirror, closes Spd, which pulls the mirror and, through Rb, the gate of M1 to VSS, and opens Sdiv, so that the divider draws nothing and CASB and node X fall to VSS. D2 and IREF then sit at VDD. Every current from the supply counts in the off current, the reference branch included. The wake bench reads it from a transient after the nodes have settled, and the wake-up time runs from EN's 50 % point to the time after which the output of a -40 dBm tone stays within 0.5 dB of its final value.
+
+<!-- table power_down: generated by python3 doc/characteristics.py --write -->
+<!-- end of table power_down -->
+
+<!-- wake-up -->
+
+## In the package
+
+The same run gives the worst over RFGND bonds of 0.1 and 0.3 nH and over VSS bonds of 0.1 and 0.3 nH with VDD bonds of 0 and 1 nH, with the reference returned to the IP's VDD and, in the rows that say so, to the board supply:
+
+<!-- table package: generated by python3 doc/characteristics.py --write -->
+<!-- end of table package -->
+
+## Reference range
+
+The rows hold with the reference at both ends of its range at tt (same run):
+
+<!-- table reference_range: generated by python3 doc/characteristics.py --write -->
+<!-- end of table reference_range -->
 
 ## Behavioural model
 
@@ -115,27 +125,13 @@ The sign-off's model bench fits the parameters at each corner from block runs of
 
 The model's parameters at each corner, from the same run (`parameters.txt` in `build/signoff/lna/spec/model/CORNER/`):
 
-| Parameter | Meaning | tt | ss_hot | ss_cold | ff_cold | Unit |
-|---|---|---|---|---|---|---|
-| rin | input resistance, noiseless | 44.1 | 42.7 | 45.3 | 46.9 | ohm |
-| lin | input inductance | 8.42 | 8.42 | 8.27 | 8.39 | nH |
-| cin | input capacitance | 0.516 | 0.517 | 0.526 | 0.511 | pF |
-| g1 | linear transconductance | 38.6 | 33.9 | 37.8 | 45.9 | mS |
-| g3 | cubic transconductance | -63.7 | -55.6 | -74.5 | -112 | mS/V² |
-| rp | output tank resistance | 235 | 272 | 252 | 202 | ohm |
-| lp | output tank inductance | 6.28 | 6.3 | 6.28 | 6.26 | nH |
-| cp | output tank capacitance | 0 | 0 | 0 | 0 | pF |
-| cs | output series capacitance | 0.658 | 0.742 | 0.742 | 0.58 | pF |
-| in2 | input noise current | 14.1 | 16 | 12.5 | 11.9 | pA/√Hz |
+<!-- table parameters: generated by python3 doc/characteristics.py --write -->
+<!-- end of table parameters -->
 
 The output block is the match alone, which holds no capacitance of its own at D2, so cp comes out at zero. The drain capacitance of M2 acts through the current into the match, which g1 holds. Against the whole amplifier's transistors, the same run gives:
 
-| | tt | ss_hot | ss_cold | ff_cold | Unit |
-|---|---|---|---|---|---|
-| \|S21 of the model - S21 of the transistors\| at 2.44 GHz | 0.06 | 0.07 | 0.07 | 0.06 | dB |
-| \|worst S11 of the model - that of the transistors\| | 0.37 | 0.35 | 0.29 | 0.22 | dB |
-| \|noise figure of the model - that of the transistors\|, greatest | 0.01 | 0.02 | 0.01 | 0.01 | dB |
-| \|gain compression of the model - that of the transistors\|, to 1 dB | 0.07 | 0.01 | 0.13 | 0.00 | dB |
+<!-- table agreement: generated by python3 doc/characteristics.py --write -->
+<!-- end of table agreement -->
 
 
 At tt the model's IIP3 is 1.24 dB above that of a two-tone run of the transistors at -30 dBm a tone (+0.47 against -0.77 dBm, `make two-tone`, extracted layout), though its compression follows the transistors' within 0.08 dB up to -10 dBm. The model therefore gives third-order products about 2.5 dB lower than the transistors do, and the transistors' IIP3 of -0.77 dBm is the figure to design with.
