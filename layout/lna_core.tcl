@@ -275,22 +275,22 @@ rect psc [expr {$mb_x + 0.12}] [expr {$tap_y0 + 0.17}] [expr {$m1_right - 0.12}]
 stack [expr {$mb_x + 0.2}] [expr {$tap_y0 + 0.17}] [expr {$mb_x + 1.8}] [expr {$tap_y1 - 0.17}] li m2
 
 # mirror gate and drain, out over the top of the row to the bypass
-set iref_x [expr {$mb_x + $pitch * (1 + $mb_fingers / 2)}]
-set iref_y0 [expr {$cap_y + $cb_side + 1.6}]
-set iref_y1 [expr {$iref_y0 + 1.2}]
-rect m1 [expr {$mb_x - 1.5}] [expr {$m1_y + $finger_w + 0.60}] [expr {$iref_x + 0.275}] [expr {$m1_y + $finger_w + 1.0}]
-rect m1 [expr {$mb_x - 1.5}] [expr {$iref_y1 - 0.1}] [expr {$mb_x - 1.2}] [expr {$m1_y + $finger_w + 1.0}]
-stack [expr {$mb_x - 2.2}] [expr {$iref_y0 + 0.1}] [expr {$mb_x - 1.0}] [expr {$iref_y1 - 0.1}] m1 m4
-rect m4 0 $iref_y0 [expr {$mb_x - 0.94}] $iref_y1
+set mirror_x [expr {$mb_x + $pitch * (1 + $mb_fingers / 2)}]
+set mirror_y0 [expr {$cap_y + $cb_side + 1.6}]
+set mirror_y1 [expr {$mirror_y0 + 1.2}]
+rect m1 [expr {$mb_x - 1.5}] [expr {$m1_y + $finger_w + 0.60}] [expr {$mirror_x + 0.275}] [expr {$m1_y + $finger_w + 1.0}]
+rect m1 [expr {$mb_x - 1.5}] [expr {$mirror_y1 - 0.1}] [expr {$mb_x - 1.2}] [expr {$m1_y + $finger_w + 1.0}]
+stack [expr {$mb_x - 2.2}] [expr {$mirror_y0 + 0.1}] [expr {$mb_x - 1.0}] [expr {$mirror_y1 - 0.1}] m1 m4
+rect m4 $left_x $mirror_y0 [expr {$mb_x - 0.94}] $mirror_y1
 
 # mirror bypass under the feed resistor
 set cb_row [cap_row cb $cb_count $cb_side $left_x $cap_y]
 foreach bounds $cb_row {
-    plate_tab $bounds $cb_side [expr {$iref_y0 + 0.3}] 4.0
+    plate_tab $bounds $cb_side [expr {$mirror_y0 + 0.3}] 4.0
 }
 
 # feed resistor from the mirror bypass to m1's gate strap
-set rb_y [expr {$iref_y0 + 0.25}]
+set rb_y [expr {$mirror_y0 + 0.25}]
 set rb_bounds [place sky130_fd_pr__res_high_po_0p69 rb 0 0 l $rb_l guard 0]
 select cell rb
 clockwise 90
@@ -309,7 +309,7 @@ rect m1 [expr {$m1_x - 0.485}] [expr {$m1_y - 1.84}] [expr {$m1_x - 0.185}] [exp
 rect m3 [expr {$g1_x0 - 0.06}] 0 [expr {$g1_x1 + 0.06}] [expr {$m1_y - 0.94}]
 
 # cascode gate: bypass, de-q resistor and the 12 ohm feed
-set cbyp_y [expr {$iref_y1 + 2.2}]
+set cbyp_y [expr {$mirror_y1 + 2.2}]
 set cbyp_row [cap_row cbyp $cbyp_count $cbyp_side $left_x $cbyp_y]
 set bypass_y0 [expr {$cbyp_y - 1.5}]
 set bypass_y1 [expr {$cbyp_y - 0.5}]
@@ -333,6 +333,61 @@ rect m1 [expr {$rg2_x + $rg2_w - 0.1}] [expr {$m2_y + $finger_w + 0.60}] $g2_lin
 # casb up to its port
 stack [expr {$rdeq_x + 0.5}] [expr {$top_head_y0 + 0.1}] [expr {$rdeq_x + $rdeq_w - 0.5}] [expr {$top_head_y0 + 1.95}] m1 m2
 rect m2 [expr {$rdeq_x + 0.44}] [expr {$top_head_y0 + 0.04}] [expr {$rdeq_x + $rdeq_w - 0.44}] $height
+
+# power-down switches between the cascode gate parts and the mirror's vss rail
+set spd_x [expr {$mb_x - 2.0}]
+set spd_y [expr {$m1_y + $finger_w + 2.6}]
+set sref_x [expr {$rg2_x + $rg2_w - 2.3}]
+set sref_y [expr {$rg2_y + 7.0}]
+place sky130_fd_pr__nfet_01v8 spd $spd_x $spd_y w 1 l $finger_l nf 1 guard 0
+place sky130_fd_pr__pfet_01v8 sref $sref_x $sref_y w 5 l $finger_l nf 2 guard 1
+
+# sref well ring tied to its sources, and the sources joined on metal 2
+rect locali $sref_x [expr {$sref_y + 3.0}] [expr {$sref_x + 0.6}] [expr {$sref_y + 3.4}]
+rect locali [expr {$sref_x + 1.5}] [expr {$sref_y + 3.0}] [expr {$sref_x + 2.1}] [expr {$sref_y + 3.4}]
+foreach offset {0.44 1.40} {
+    stack [expr {$sref_x + $offset}] [expr {$sref_y + 1.5}] [expr {$sref_x + $offset + 0.26}] [expr {$sref_y + 1.76}] m1 m2
+}
+set iref_x0 [expr {$sref_x - 1.8}]
+set iref_x1 [expr {$iref_x0 + 0.4}]
+rect m2 $iref_x0 [expr {$sref_y + 1.44}] [expr {$sref_x + 1.72}] [expr {$sref_y + 1.82}]
+
+# iref up past the cascode gate bypass and out to the left edge on metal 3
+set iref_y0 [expr {[lindex $cbyp_row 0 3] + 1.6}]
+set iref_y1 [expr {$iref_y0 + 1.2}]
+rect m2 $iref_x0 [expr {$sref_y + 1.44}] $iref_x1 $iref_y1
+stack [expr {$iref_x0 + 0.06}] [expr {$iref_y0 + 0.1}] [expr {$iref_x1 - 0.06}] [expr {$iref_y1 - 0.1}] m2 m3
+rect m3 0 $iref_y0 $iref_x1 $iref_y1
+
+# enb: gate loop of sref, on to the top edge and down to spd
+set loop_x0 [expr {$sref_x - 0.68}]
+set loop_x1 [expr {$sref_x - 0.30}]
+rect m1 $loop_x0 [expr {$sref_y + 0.395}] [expr {$sref_x + 0.955}] [expr {$sref_y + 0.625}]
+rect m1 $loop_x0 [expr {$sref_y + 6.035}] [expr {$sref_x + 1.435}] [expr {$sref_y + 6.265}]
+rect m1 $loop_x0 [expr {$sref_y + 0.395}] $loop_x1 [expr {$sref_y + 6.265}]
+set enb_x0 [expr {$loop_x0 + 0.06}]
+set enb_x1 [expr {$loop_x1 - 0.06}]
+stack $enb_x0 [expr {$sref_y + 5.95}] $enb_x1 [expr {$sref_y + 6.21}] m1 m2
+rect m2 [expr {$enb_x0 - 0.06}] [expr {$sref_y + 5.89}] [expr {$enb_x1 + 0.06}] $height
+stack $enb_x0 [expr {$sref_y + 0.45}] $enb_x1 [expr {$sref_y + 0.71}] m1 m2
+set spd_gate_x [expr {$spd_x + 0.235}]
+stack $spd_gate_x [expr {$spd_y + 1.65}] [expr {$spd_gate_x + 0.26}] [expr {$spd_y + 1.91}] m1 m2
+rect m2 [expr {$enb_x0 - 0.06}] [expr {$sref_y + 0.39}] [expr {$spd_gate_x + 0.32}] [expr {$sref_y + 0.77}]
+rect m2 [expr {$spd_gate_x - 0.06}] [expr {$spd_y + 1.59}] [expr {$spd_gate_x + 0.32}] [expr {$sref_y + 0.77}]
+rect m1 [expr {$spd_x + 0.22}] [expr {$spd_y - 0.10}] [expr {$spd_x + 0.51}] [expr {$spd_y + 0.28}]
+
+# spd source to the mirror's vss rail
+stack [expr {$spd_x + 0.50}] [expr {$spd_y + 1.0}] [expr {$spd_x + 0.76}] [expr {$spd_y + 1.26}] m1 m2
+rect m2 [expr {$spd_x + 0.44}] [expr {$spd_y + 0.94}] [expr {$mb_x - 0.1}] [expr {$spd_y + 1.32}]
+
+# mirror drains of spd and sref up from the mirror's stack on metal 3
+set drop_x0 [expr {$mb_x - 2.2}]
+set drop_x1 [expr {$mb_x - 1.4}]
+stack [expr {$spd_x - 0.12}] [expr {$spd_y + 0.50}] [expr {$spd_x + 0.16}] [expr {$spd_y + 0.78}] m1 m3
+stack [expr {$sref_x + 0.91}] [expr {$sref_y + 4.5}] [expr {$sref_x + 1.19}] [expr {$sref_y + 4.78}] m1 m3
+rect m3 $drop_x0 $mirror_y0 $drop_x1 [expr {$sref_y + 4.84}]
+rect m3 [expr {$sref_x + 0.85}] [expr {$sref_y + 4.44}] $drop_x1 [expr {$sref_y + 4.84}]
+rect m3 [expr {$spd_x - 0.18}] [expr {$spd_y + 0.44}] $drop_x1 [expr {$spd_y + 0.84}]
 
 # drawn length of the route from the bypass to the farthest m2 finger
 set gate_route [expr {$rdeq_centre - [lindex $tab_centres 0]}]
@@ -410,7 +465,8 @@ pin X metal2 [expr {$width - 0.3}] $x_bar_y0 $width $x_bar_y1 e
 pin T metal4 [expr {$width - 0.3}] $t_y0 $width $t_y1 e
 pin D2 metal3 $d2_x0 [expr {$height - 0.3}] $d2_x1 $height n
 pin CASB metal2 [expr {$rdeq_x + 0.44}] [expr {$height - 0.3}] [expr {$rdeq_x + $rdeq_w - 0.44}] $height n
-pin IREF metal4 0 $iref_y0 0.3 $iref_y1 w
+pin IREF metal3 0 $iref_y0 0.3 $iref_y1 w
+pin ENB metal2 $enb_x0 [expr {$height - 0.3}] $enb_x1 $height n
 pin VSS metal1 0.2 [expr {$cap_y + 2.0}] 1.0 [expr {$cap_y + 6.0}] w
 
 select top cell
