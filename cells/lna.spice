@@ -18,9 +18,10 @@ xcin3 gate in sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xls s1_lead rfgnd coil l=0.5n
 
 * m1 gate resistance from the drawn core, not extracted
-* each finger is contacted at one end, rsh*wf/(3*l*nf) of 4.2 ohm, and the two
-* metal 1 gate bars are fed from their left end, which adds about 1.8 ohm
-rgate gate g1 6
+* fingers contacted at both ends, (re/2 + rsh*wf/(12*l))/nf = (58 + 94)/90 = 1.69 ohm
+* with rsh 48.2 ohm/sq and re 117 ohm an end (0.075 um poly neck, strip, three rows
+* of 152 ohm licons), plus 0.23 ohm for the gate bars strapped in a ring on metal 3 and 4
+rgate gate g1 1.9
 
 * s1 strap and its metal 3 lead, not extracted
 rstrap_s1 s1 s1_lead 0.15

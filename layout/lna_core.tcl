@@ -31,6 +31,8 @@ set pitch 0.48
 set cap_gap 1.2
 set ring_w 1.2
 set bar_gap 0.5
+set contact_rows 3
+set row_pitch 0.36
 set gate_route_limit 150.0
 
 proc fmt {value} {
@@ -171,8 +173,11 @@ set m1_right [expr {$m1_x + $pitch * ($m1_fingers + 1) + 0.29}]
 set tank_x [expr {$m1_right + 2.5}]
 set tank_height [expr {$cr_side + 0.4}]
 set strap_offset [expr {$finger_w + 1.28 + $bar_gap}]
-set m1_y [expr {$cap_y + $tank_height + 0.45 - $strap_offset}]
-set x_bar_y0 [expr {$m1_y + $strap_offset}]
+set bar_reach [expr {$row_pitch * ($contact_rows - 1)}]
+set m1_bar_low [expr {0.02 - $bar_reach}]
+set m1_bar_high [expr {$finger_w + 0.86 + $bar_reach}]
+set m1_y [expr {$cap_y + $tank_height + 0.45 - $m1_bar_high - $bar_gap}]
+set x_bar_y0 [expr {$m1_y + $m1_bar_high + $bar_gap}]
 set x_bar_y1 [expr {$x_bar_y0 + $strap_w}]
 set m2_y [expr {$x_bar_y1 + $bar_gap + 0.40}]
 set t_y0 [expr {$x_bar_y1 + 0.65}]
@@ -200,7 +205,7 @@ for {set unit 0} {$unit < $m2_fingers / $unit_fingers} {incr unit} {
 }
 
 # s1 strap: met2, 5 mA at 2.8 mA/um (average, Tj 90 C) needs 1.79 um
-set s1_y1 [expr {$m1_y - 0.40 - $bar_gap}]
+set s1_y1 [expr {$m1_y + $m1_bar_low - $bar_gap}]
 set s1_y0 [expr {$s1_y1 - $strap_w}]
 rect m2 [expr {$m1_x + 0.015}] $s1_y0 [expr {$m1_x + $pitch * ($m1_fingers + 1) + 0.275}] $s1_y1
 
@@ -233,15 +238,81 @@ for {set index 0} {$index <= $m2_fingers} {incr index} {
 }
 
 # gate straps, top and bottom, joined at the left end
-foreach {x y fingers} [list $m1_x $m1_y $m1_fingers $m2_x $m2_y $m2_fingers] {
+foreach {x y fingers low high} [list $m1_x $m1_y $m1_fingers $m1_bar_low $m1_bar_high \
+        $m2_x $m2_y $m2_fingers -0.40 [expr {$finger_w + 1.28}]] {
     set link_x0 [expr {$x - 0.485}]
     set link_x1 [expr {$x - 0.185}]
     set last_bottom [expr {$fingers - 2 + $fingers % 2}]
     set last_top [expr {$fingers - 1 - $fingers % 2}]
-    rect m1 $link_x0 [expr {$y - 0.40}] [lindex [pad $x $y $last_bottom] 2] [expr {$y + 0.28}]
-    rect m1 $link_x0 [expr {$y + $finger_w + 0.60}] [lindex [pad $x $y $last_top] 2] [expr {$y + $finger_w + 1.28}]
-    rect m1 $link_x0 [expr {$y - 0.40}] $link_x1 [expr {$y + $finger_w + 1.28}]
+    rect m1 $link_x0 [expr {$y + $low}] [lindex [pad $x $y $last_bottom] 2] [expr {$y + 0.28}]
+    rect m1 $link_x0 [expr {$y + $finger_w + 0.60}] [lindex [pad $x $y $last_top] 2] [expr {$y + $high}]
+    rect m1 $link_x0 [expr {$y + $low}] $link_x1 [expr {$y + $high}]
 }
+
+# m1 fingers contacted at both ends
+# the generator contacts one end of a finger at this length. poly strips along both ends of the row take
+# every finger to three rows of contacts under the gate bars, and stop short of the dummies
+set strip_x0 [expr {$m1_x + 0.22}]
+set bottom_x1 [expr {$m1_x + $pitch * ($m1_fingers - 1) + 0.46}]
+set top_x1 [expr {$m1_x + $pitch * ($m1_fingers - 1) + 0.55}]
+set bottom_rows {}
+set top_rows {}
+for {set row 0} {$row < $contact_rows} {incr row} {
+    lappend bottom_rows [expr {$m1_y + 0.08 - $row_pitch * $row}]
+    lappend top_rows [expr {$m1_y + $finger_w + 0.63 + $row_pitch * $row}]
+}
+rect poly $strip_x0 [expr {[lindex $bottom_rows end] - 0.08}] $bottom_x1 [expr {$m1_y + 0.365}]
+rect poly $strip_x0 [expr {$m1_y + $finger_w + 0.515}] $top_x1 [expr {[lindex $top_rows end] + 0.25}]
+rect locali $strip_x0 [lindex $bottom_rows end] [expr {$bottom_x1 - 0.13}] [expr {[lindex $bottom_rows 0] + 0.17}]
+rect locali $strip_x0 [lindex $top_rows 0] $top_x1 [expr {[lindex $top_rows end] + 0.17}]
+foreach rows [list $bottom_rows $top_rows] side {bottom top} {
+    set row_x1 [expr {$side eq "bottom" ? $bottom_x1 : $top_x1}]
+    for {set finger 0} {$finger < $m1_fingers} {incr finger} {
+        set x0 [expr {$m1_x + 0.30 + $pitch * $finger}]
+        if {$x0 + 0.25 > $row_x1} {
+            continue
+        }
+        set headed [expr {($finger % 2 == 0) == ($side eq "bottom") ? 1 : 0}]
+        foreach y0 [lrange $rows $headed end] {
+            rect mcon $x0 $y0 [expr {$x0 + 0.17}] [expr {$y0 + 0.17}]
+        }
+        if {!$headed} {
+            rect pc $x0 [lindex $rows 0] [expr {$x0 + 0.17}] [expr {[lindex $rows 0] + 0.17}]
+        }
+    }
+    foreach y0 [lrange $rows 1 end] {
+        for {set x0 [expr {$m1_x + 0.30}]} {$x0 + 0.25 <= $row_x1} {set x0 [expr {$x0 + 0.34}]} {
+            rect pc $x0 $y0 [expr {$x0 + 0.17}] [expr {$y0 + 0.17}]
+        }
+    }
+}
+
+# m1 gate ring on metal 3 and 4, fed from the g1 lead
+# the bars are strapped up through every other gap between the finger stripes, since each stack beside
+# a stripe adds to the capacitance at g1
+set ring_x0 [expr {$m1_x - 0.6}]
+set ring_x1 [expr {$m1_right + 0.9}]
+set bottom_y0 [expr {$m1_y + $m1_bar_low}]
+set bottom_y1 [expr {$m1_y + 0.28}]
+set top_y0 [expr {$m1_y + $finger_w + 0.60}]
+set top_y1 [expr {$m1_y + $m1_bar_high}]
+for {set index 0} {$index < $m1_fingers - 2} {incr index} {
+    if {$index % 4 > 1} {
+        continue
+    }
+    set x [expr {$m1_x + $pitch * $index + 0.485}]
+    if {$index % 2 == 0} {
+        stack $x [expr {$bottom_y0 + 0.12}] [expr {$x + 0.28}] [expr {$bottom_y1 - 0.12}] m1 m3
+    } else {
+        stack $x [expr {$top_y0 + 0.12}] [expr {$x + 0.28}] [expr {$top_y1 - 0.12}] m1 m3
+    }
+}
+foreach {x0 y0 x1 y1} [list $ring_x0 $bottom_y0 $ring_x1 $bottom_y1 $ring_x0 $top_y0 $ring_x1 $top_y1 \
+        $ring_x0 $bottom_y0 [expr {$ring_x0 + 0.8}] $top_y1 [expr {$ring_x1 - 0.7}] $bottom_y0 $ring_x1 $top_y1] {
+    rect m3 $x0 $y0 $x1 $y1
+    stack [expr {$x0 + 0.06}] [expr {$y0 + 0.06}] [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] m3 m4
+}
+rect m3 $ring_x0 [expr {$m1_y - 1.0}] [expr {$ring_x0 + 0.8}] $bottom_y1
 
 # m1 end dummy, wholly on s1
 tie $m1_x $m1_y $m1_fingers [expr {$m1_fingers + 1}]
@@ -255,7 +326,7 @@ for {set finger 1} {$finger <= $mb_fingers} {incr finger} {
 }
 
 # mirror sources up to the ring
-set vss_bar_y0 [expr {$m1_y + $finger_w + 1.1}]
+set vss_bar_y0 [expr {$m1_y + $m1_bar_high - 0.08}]
 set vss_bar_y1 [expr {$vss_bar_y0 + 1.0}]
 for {set index 0} {$index <= $mb_count} {incr index} {
     if {$index != 1 + $mb_fingers / 2} {
@@ -267,7 +338,7 @@ rect m2 [expr {$mb_x - 0.3}] $vss_bar_y0 [expr {$mb_x + 1.2}] [expr {$height - 0
 stack [expr {$mb_x - 0.2}] [expr {$height - 0.85}] [expr {$mb_x + 1.1}] [expr {$height - 0.35}] m1 m2
 
 # tap strip between the rows, tied to vss at the mirror end
-set tap_y0 [expr {$m1_y + $finger_w + 1.45}]
+set tap_y0 [expr {$m1_y + $m1_bar_high + 0.27}]
 set tap_y1 [expr {$tap_y0 + 0.7}]
 rect psd $mb_x $tap_y0 $m1_right $tap_y1
 rect locali $mb_x [expr {$tap_y0 + 0.09}] $m1_right [expr {$tap_y1 - 0.09}]
