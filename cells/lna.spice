@@ -11,11 +11,11 @@
 * input match
 * cin follows lg, so that its bottom plate hangs behind the coil and not on
 * the pad, where it coupled the ports through vss above 20 GHz
-xlg rfin in coil l=8.6n
+xlg rfin in coil l=8n
 xcin1 gate in sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcin2 gate in sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcin3 gate in sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xls s1_lead rfgnd coil l=0.5n
+xls s1_lead rfgnd coil l=0.55n
 
 * m1 gate resistance from the drawn core, not extracted
 * fingers contacted at both ends, (re/2 + rsh*wf/(12*l))/nf = (58 + 94)/90 = 1.69 ohm
