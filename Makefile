@@ -30,7 +30,7 @@ gate-route:
 STUDIES := study-no_gate_bypass study-first_gate_loop study-first_input_match \
 	study-release1_input study-divider_070 study-release1_output study-no_supply_decap \
 	study-undamped_decap study-small_decap study-model_shorted_drain study-reference_line \
-	study-release3_output
+	study-release3_output study-one_end_gate
 BONDS := --at vdd_bond=0,1n --at vss_bond=0.1n,0.3n
 .PHONY: studies $(STUDIES)
 
@@ -70,6 +70,9 @@ study-reference_line:
 
 study-release3_output:
 	sh studies/study.sh release3_output sp tt,ff_cold s21_db,s22_band_db
+
+study-one_end_gate: layout
+	sh studies/study.sh --extracted one_end_gate noise tt,ss_hot,ss_cold,ff_cold nf_band_db
 
 # one after another, so that a study never takes more than two cores
 studies:
