@@ -27,9 +27,13 @@ gate-route:
 	    --at route_inductance=$(ROUTE_INDUCTANCE)
 
 # variants of the design on patched copies, whose rows may fail
+TWO_TONE_STUDIES := study-two_tone_1ps study-two_tone_reltol study-two_tone_2mhz study-two_tone_40mhz study-two_tone_ideal_supply \
+	study-two_tone_bias_held study-two_tone_gate_held
 STUDIES := study-no_gate_bypass study-first_gate_loop study-first_input_match \
 	study-release1_input study-divider_070 study-release1_output study-no_supply_decap \
-	study-undamped_decap study-small_decap study-model_shorted_drain
+	study-undamped_decap study-small_decap study-model_shorted_drain \
+	study-model_step_10ps study-model_step_2p5ps study-model_step_1p25ps \
+	$(TWO_TONE_STUDIES) study-two_tone_levels study-two_tone_reltol_levels
 BONDS := --at vdd_bond=0,1n --at vss_bond=0.1n,0.3n
 .PHONY: studies $(STUDIES)
 
@@ -63,6 +67,35 @@ study-small_decap: layout
 study-model_shorted_drain: layout
 	sh studies/study.sh --extracted model_shorted_drain model tt s21_error_db,s11_band_error_db,nf_band_error_db
 
+MODEL_STEP_FIGURES := compression_at_minus_10_dbm_db,p1db_dbm,iip3_cubic_dbm,iip3_dbm
+
+study-model_step_10ps:
+	sh studies/study.sh model_step_10ps model tt,ff_cold $(MODEL_STEP_FIGURES)
+
+study-model_step_2p5ps:
+	sh studies/study.sh model_step_2p5ps model tt,ff_cold $(MODEL_STEP_FIGURES)
+
+study-model_step_1p25ps:
+	sh studies/study.sh model_step_1p25ps model tt $(MODEL_STEP_FIGURES)
+
+# two-tone check on a patched copy, the transistors against the model fitted on the same copy
+$(TWO_TONE_STUDIES):
+	sh studies/two_tone_study.sh $(@:study-%=%)
+
+# the transistors' two tones 5 dB below and above the check's level, on the
+# project and on the copy of the tolerance study
+LEVELS_RUN = signoff sim studies/two_tone.toml two_tone --corner tt --schematic -j 2 --at tone_dbm=-35,-25
+study-two_tone_levels:
+	mkdir -p build/studies
+	@$(LEVELS_RUN) > build/studies/two_tone_levels.log 2>&1; status=$$?; \
+	cat build/studies/two_tone_levels.log; \
+	[ $$(grep -c "^two_tone tt.*: iip3_dbm=-*[0-9]" build/studies/two_tone_levels.log) -eq 2 ] || exit 1; exit $$status
+
+study-two_tone_reltol_levels: study-two_tone_reltol
+	@(cd build/studies/two_tone_reltol && $(LEVELS_RUN)) > build/studies/two_tone_reltol_levels.log 2>&1; status=$$?; \
+	cat build/studies/two_tone_reltol_levels.log; \
+	[ $$(grep -c "^two_tone tt.*: iip3_dbm=-*[0-9]" build/studies/two_tone_reltol_levels.log) -eq 2 ] || exit 1; exit $$status
+
 # one after another, so that a study never takes more than two cores
 studies:
 	@status=0; for target in gate-route $(STUDIES); do $(MAKE) --no-print-directory $$target || status=1; done; exit $$status
@@ -94,6 +127,21 @@ layout:
 layout-plot: layout
 	$(or $(PYTHON_EXE),python3) layout/plot.py
 
+# model cards of lna.va at each sign-off corner, one model bench run a corner
+# the extracted core by default, NETLIST=--schematic for the schematic
+NETLIST ?=
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+.PHONY: model-cards
+model-cards: model $(if $(NETLIST),,layout)
+	mkdir -p build/model/cards
+	@status=0; for corner in $(MODEL_CORNERS); do \
+	    rm -f build/model/cards/$$corner.spice; \
+	    command="signoff sim signoff/lna.toml model --corner $$corner -j 1 $(NETLIST)"; \
+	    { $$command && \
+	      $(PYTHON) -m rfmeasure.card --dir build/signoff/lna.sim.model/spec/model/$$corner \
+	          --corner $$corner --command "$$command" --out build/model/cards/$$corner.spice; } || status=1; \
+	done; exit $$status
+
 # two-port data of the lna at each sign-off corner, for board simulation
 TOUCHSTONE_CORNERS := tt ss_hot ss_cold ff_cold
 .PHONY: touchstone
@@ -108,10 +156,10 @@ touchstone: layout
 
 # two tones of -30 dBm on the transistors against the fitted cubic, once at tt
 .PHONY: two-tone
-two-tone: layout model
+two-tone: model $(if $(NETLIST),,layout)
 	mkdir -p build/studies
-	@{ signoff sim studies/two_tone.toml two_tone --corner tt && \
-	   signoff sim signoff/lna.toml model --corner tt; } > build/studies/two_tone.log 2>&1; status=$$?; \
+	@{ signoff sim studies/two_tone.toml two_tone --corner tt -j 2 $(NETLIST) && \
+	   signoff sim signoff/lna.toml model --corner tt -j 2 $(NETLIST); } > build/studies/two_tone.log 2>&1; status=$$?; \
 	cat build/studies/two_tone.log; \
 	[ $$status -eq 0 ] || exit $$status; \
 	$(PYTHON) studies/two_tone.py build/signoff/two_tone.sim.two_tone/spec/values.csv \

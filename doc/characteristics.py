@@ -56,7 +56,7 @@ PARAMETERS = [
     ("lp", "output tank inductance", "nH", 1e9),
     ("cp", "output tank capacitance", "pF", 1e12),
     ("cs", "output series capacitance", "pF", 1e12),
-    ("in2", "input noise current", "pA/√Hz", None),
+    ("noise_current", "noise current density at the input", "pA/√Hz", 1e12),
 ]
 
 
@@ -147,8 +147,7 @@ def parameters(spec):
         for found in by_corner:
             if name not in found:
                 sys.exit(f"error: model parameter {name} is missing")
-            value = found[name] ** 0.5 * 1e12 if scale is None else found[name] * scale
-            cells.append(f"{value:.3g}")
+            cells.append(f"{found[name] * scale:.3g}")
         lines.append(f"| {name} | {label} | {' | '.join(cells)} | {unit} |")
     return lines
 

@@ -19,8 +19,8 @@ vlevel level 0 pwl(0 0 1.6u 0
 bsource source 0 v = v(level) * sin(2*pi*2.44e9*(time - 1.6u))
 rsource source rfin_pad 50
 
-* a breakpoint every 10 ps from the tone on
-vgrid grid 0 pwl(0 0 10p 1m 20p 0) td=1.6u r=0
+* a breakpoint every 5 ps from the tone on
+vgrid grid 0 pwl(0 0 5p 1m 10p 0) td=1.6u r=0
 rgrid grid 0 1k
 
 .control

@@ -2,6 +2,7 @@ cacao-tank model, noise
 .include model.spice
 
 vsupply supply 0 {vdd}
+ven en_source 0 {vdd}
 nlna rfin_pad rfout_pad 0 lna_model
 vsource source 0 dc 0 ac 1
 rsource source rfin_pad 50 noisy=0

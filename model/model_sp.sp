@@ -2,6 +2,7 @@ cacao-tank model, s-parameters
 .include model.spice
 
 vsupply supply 0 {vdd}
+ven en_source 0 {vdd}
 vport1 rfin_pad 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout_pad 0 dc 0 ac 0 portnum 2 z0 50
 nlna rfin_pad rfout_pad 0 lna_model

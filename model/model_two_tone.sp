@@ -2,6 +2,7 @@ cacao-tank model, two tones of -30 dBm at 2.435 and 2.445 GHz
 .include model.spice
 
 vsupply supply 0 {vdd}
+ven en_source 0 {vdd}
 nlna rfin_pad rfout_pad 0 lna_model
 
 * -30 dBm available from 50 ohm is 20 mV of open-circuit amplitude

@@ -2,6 +2,7 @@ cacao-tank model block, output match driven by a test current
 .include blocks.spice
 
 vsupply supply 0 {vdd}
+ven en_source 0 {vdd}
 xdecap vdd vss supply_decap
 
 xmatch vdd d2 rfout vss output_match

@@ -137,8 +137,38 @@ def cubic_gain_change_db(amplitude, g1, g3):
     return 20 * np.log10(np.abs(1 + 0.75 * g3 / g1 * np.asarray(amplitude) ** 2))
 
 
-def input_noise_density(noise_figure_db, source_ohms):
-    """Input noise current (A^2/Hz) beside a source that gives this noise figure.
+def compression_point_dbm(power_dbm, change_db, compression_db=1.0):
+    """Available power at which the gain has first fallen by compression_db.
+
+    power_dbm are the steps of a rising sweep and change_db the gain at each
+    step against the first. The crossing is interpolated between the two steps
+    around it, linearly in gain ratio against power in watts, which is exact
+    for a cubic.
+    """
+    power_dbm, change_db = as_arrays("compression point", power_dbm, change_db)
+    if len(power_dbm) < 2 or np.any(np.diff(power_dbm) <= 0):
+        raise MeasureError("compression point: needs two or more steps of rising power")
+    if not compression_db > 0:
+        raise MeasureError(f"compression point: {compression_db:g} dB is not a compression")
+    compressed = np.flatnonzero(change_db <= -compression_db)
+    if len(compressed) == 0:
+        raise MeasureError(
+            f"compression point: the gain never falls by {compression_db:g} dB "
+            f"(least change {change_db.min():.3f} dB up to {power_dbm[-1]:g} dBm)"
+        )
+    last = int(compressed[0])
+    if last == 0:
+        raise MeasureError(f"compression point: the first step at {power_dbm[0]:g} dBm is already compressed")
+
+    ratio = 10 ** (change_db[last - 1 : last + 1] / 20)
+    watts = 10 ** (power_dbm[last - 1 : last + 1] / 10)
+    target = 10 ** (-compression_db / 20)
+    crossing = watts[0] + (target - ratio[0]) * (watts[1] - watts[0]) / (ratio[1] - ratio[0])
+    return float(10 * np.log10(crossing))
+
+
+def input_noise_current(noise_figure_db, source_ohms):
+    """Noise current density (A/sqrt(Hz)) at the input that gives this noise figure.
 
     A noise current i at the input node refers to the source as a voltage i*Rs
     whatever the input impedance, so F = 1 + i^2*Rs/(4*k*T0).
@@ -148,7 +178,7 @@ def input_noise_density(noise_figure_db, source_ohms):
     if not math.isfinite(source_ohms) or source_ohms <= 0:
         raise MeasureError(f"source of {source_ohms:g} ohm is not positive")
     factor = 10 ** (noise_figure_db / 10)
-    return 4 * Boltzmann * STANDARD_TEMPERATURE * (factor - 1) / source_ohms
+    return math.sqrt(4 * Boltzmann * STANDARD_TEMPERATURE * (factor - 1) / source_ohms)
 
 
 def available_power_dbm(emf_amplitude, source_ohms):
@@ -161,8 +191,6 @@ def two_tone_iip3(time, output, start, stop, low, high, tone_dbm):
     tone_dbm is the available power of each tone. The window must hold whole
     cycles of the tone spacing.
     """
-    from rfmeasure.transient import fit_tone
-
     time, output = as_arrays("two-tone run", time, output)
     if not 0 < low < high:
         raise MeasureError(f"two-tone run: tones at {low:g} and {high:g} Hz are not two rising frequencies")

@@ -135,15 +135,68 @@ def test_compression_sweep_refuses_bad_input(amplitude, gain, g1):
         fit.fit_cubic(amplitude, gain, g1)
 
 
-def test_input_noise_density_of_3_db():
-    density = fit.input_noise_density(10 * math.log10(2), 50)
-    assert density == pytest.approx(4 * Boltzmann * 290 / 50, rel=1e-12)
+def test_input_noise_current_of_3_db():
+    current = fit.input_noise_current(10 * math.log10(2), 50)
+    assert current == pytest.approx(math.sqrt(4 * Boltzmann * 290 / 50), rel=1e-12)
+    assert current == pytest.approx(18.2e-12, rel=0.01)
 
 
 @pytest.mark.parametrize("figure, ohms", [(-0.1, 50), (math.nan, 50), (3, 0)])
-def test_input_noise_density_refuses_bad_input(figure, ohms):
+def test_input_noise_current_refuses_bad_input(figure, ohms):
     with pytest.raises(MeasureError):
-        fit.input_noise_density(figure, ohms)
+        fit.input_noise_current(figure, ohms)
+
+
+def cubic_compression_db(power_dbm, g1, g3, volts_per_root_milliwatt):
+    amplitude = volts_per_root_milliwatt * np.sqrt(10 ** (np.asarray(power_dbm) / 10))
+    return fit.cubic_gain_change_db(amplitude, g1, g3)
+
+
+def test_compression_point_of_a_known_cubic():
+    # gain ratio 1 - (3/4)*(|g3|/g1)*a^2*p against the first step, solved for 1 dB
+    g1, g3, scale = 0.038, -0.059, 0.6
+    change = cubic_compression_db(STEPS_DBM, g1, g3, scale)
+    change = change - change[0]
+    slope = 0.75 * abs(g3) / g1 * scale**2
+    first = 1 - slope * 10 ** (STEPS_DBM[0] / 10)
+    expected = 10 * math.log10((1 - 10 ** (-1 / 20) * first) / slope)
+    assert fit.compression_point_dbm(STEPS_DBM, change) == pytest.approx(expected, abs=1e-6)
+    assert -10 < expected < -5
+
+
+def test_compression_point_lies_between_its_steps():
+    change = np.array([0.0, -0.01, -0.03, -0.1, -0.3, -0.9, -1.5, -4.0])
+    point = fit.compression_point_dbm(STEPS_DBM, change)
+    assert -15 < point < -10
+
+
+def test_a_sweep_short_of_1_db_has_no_compression_point():
+    change = cubic_compression_db(STEPS_DBM, 0.038, -0.059, 0.2)
+    change = change - change[0]
+    assert change.min() > -1
+    with pytest.raises(MeasureError, match="never falls by 1 dB"):
+        fit.compression_point_dbm(STEPS_DBM, change)
+
+
+def test_an_expanding_sweep_has_no_compression_point():
+    change = cubic_compression_db(STEPS_DBM, 0.038, 0.059, 0.6)
+    with pytest.raises(MeasureError, match="never falls"):
+        fit.compression_point_dbm(STEPS_DBM, change - change[0])
+
+
+@pytest.mark.parametrize(
+    "power, change",
+    [
+        ([-40.0], [0.0]),
+        ([-40.0, -45.0, -30.0], [0.0, -0.5, -2.0]),
+        ([-40.0, -35.0, -30.0], [-1.5, -2.0, -3.0]),
+        ([-40.0, -35.0, -30.0], [0.0, math.nan, -2.0]),
+    ],
+    ids=["one step", "falling power", "compressed from the first step", "not finite"],
+)
+def test_compression_point_refuses_bad_input(power, change):
+    with pytest.raises(MeasureError):
+        fit.compression_point_dbm(power, change)
 
 
 def two_tone_output(time, amplitude, g1, g3, low=2.435e9, high=2.445e9):

@@ -71,6 +71,26 @@ def test_compression_sweep_gives_back_its_cubic(tmp_path, g3):
     assert len(table) == 1 + len(model.STEP_DBM)
 
 
+def test_compression_point_of_a_swept_cubic(tmp_path):
+    capacitor_per_volt, g1, g3 = 1.343, 0.0386, -0.064
+    write_compression(tmp_path, capacitor_per_volt, g1, g3)
+    cubic = model.fit_compression(tmp_path, capacitor_per_volt, g1)
+
+    # the gain against the -40 dBm step is linear in power for a cubic
+    slope = 0.75 * abs(g3) / g1 * capacitor_per_volt**2 * 8 * 50 * 1e-3
+    first = 1 - slope * 10 ** (model.STEP_DBM[0] / 10)
+    expected = 10 * math.log10((1 - 10 ** (-1 / 20) * first) / slope)
+    assert fit.compression_point_dbm(model.STEP_DBM, cubic["change_db"]) == pytest.approx(expected, abs=0.01)
+
+
+def test_a_sweep_that_never_compresses_gives_no_compression_point(tmp_path):
+    write_compression(tmp_path, 1.343, 0.0386, -0.004)
+    cubic = model.fit_compression(tmp_path, 1.343, 0.0386)
+    assert cubic["change_db"].min() > -1
+    with pytest.raises(MeasureError, match="never falls by 1 dB"):
+        fit.compression_point_dbm(model.STEP_DBM, cubic["change_db"])
+
+
 def test_compression_sweep_refuses_a_sweep_at_the_wrong_level(tmp_path):
     # every step 6 dB low, so the sweep runs from -46 dBm and must not pass as -40
     write_compression(tmp_path, 1.343, 0.0386, -0.064, scale=0.5)

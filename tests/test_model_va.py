@@ -20,7 +20,7 @@ PARAMETERS = {
     "lp": 6.3e-9,
     "cp": 0.05e-12,
     "cs": 0.66e-12,
-    "in2": fit.input_noise_density(10 * math.log10(2), 50),
+    "noise_current": fit.input_noise_current(10 * math.log10(2), 50),
 }
 
 
@@ -50,6 +50,14 @@ def simulate(folder, body, control):
 def test_parameters_are_those_of_the_verilog_a():
     text = (ROOT / "model" / "lna.va").read_text()
     assert tuple(re.findall(r"parameter real (\w+)", text)) == model.PARAMETERS == tuple(PARAMETERS)
+
+
+def test_every_parameter_states_its_unit():
+    text = (ROOT / "model" / "lna.va").read_text()
+    declarations = re.findall(r'\(\*\s*desc\s*=\s*"([^"]*)"[^*]*\*\)\s*parameter real (\w+)', text)
+    assert [name for _, name in declarations] == list(model.PARAMETERS)
+    for desc, name in declarations:
+        assert re.search(r"\((ohm|H|F|A/V|A/V\^3|A/sqrt\(Hz\))\)$", desc), f"{name}: {desc!r} states no unit"
 
 
 def test_small_signal_follows_the_equations(compiled):
@@ -83,7 +91,7 @@ def test_noise_figure_follows_the_input_noise(compiled):
     plot = raw.read(compiled / "noise.raw")
     factor = noise.noise_factor(plot.real_vector("inoise_spectrum"), 50)
     np.testing.assert_allclose(10 * np.log10(factor), 10 * math.log10(2), atol=0.01)
-    assert PARAMETERS["in2"] == pytest.approx(4 * Boltzmann * 290 / 50)
+    assert PARAMETERS["noise_current"] == pytest.approx(math.sqrt(4 * Boltzmann * 290 / 50))
 
 
 def test_model_bench_refuses_a_missing_run(tmp_path):

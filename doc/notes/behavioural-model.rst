@@ -6,16 +6,86 @@ OpenVAF (``make model``). Its input is a series R-L-C whose resistance is
 noiseless, as the ωT·Ls term of the degenerated input is. The voltage v on its
 capacitor drives an output current g1·v + g3·v³ into a parallel Rp-Lp-Cp tank,
 which couples to the output through a series Cs. One white noise current at
-the input sets the noise figure. A noise current i at the input node refers to
-the source as a voltage i·Rs whatever the input impedance, so
-F = 1 + i²·Rs/(4·k·290 K), and the model's noise figure is flat over the band.
+the input, in parallel with the port, sets the noise figure.
+
+Parameters
+----------
+
+Every parameter is given in SI units, and the ``desc`` of each parameter in
+``model/lna.va`` states its unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60 20
+
+   * - Parameter
+     - Meaning
+     - Unit
+   * - ``rin``
+     - input resistance, noiseless
+     - ohm
+   * - ``lin``
+     - input inductance
+     - H
+   * - ``cin``
+     - input capacitance (gate of M1)
+     - F
+   * - ``g1``
+     - linear transconductance from the voltage on cin
+     - A/V
+   * - ``g3``
+     - cubic transconductance from the voltage on cin
+     - A/V³
+   * - ``rp``
+     - output tank resistance
+     - ohm
+   * - ``lp``
+     - output tank inductance
+     - H
+   * - ``cp``
+     - output tank capacitance
+     - F
+   * - ``cs``
+     - output series capacitance
+     - F
+   * - ``noise_current``
+     - noise current density in parallel with the input
+     - A/√Hz
+
+The model takes the noise as a current density, so the value that the
+datasheet lists in pA/√Hz is typed with its prefix (14 pA/√Hz is
+``noise_current=14e-12``). The source is 50 ohm and noiseless in the noise
+figure, and the noise current flows from the input node to ground beside it.
+The current i therefore refers to the source as a voltage i·Rs whatever the
+input impedance, and F = 1 + i²·Rs/(4·k·290 K), flat over the band. Earlier
+releases took a power density in A²/Hz under the name ``in2``, and a card of
+that form is refused by the card writer.
+
+Model cards
+-----------
+
+``make model-cards`` runs the model bench once at each sign-off corner (tt,
+ss_hot, ss_cold and ff_cold) and writes ``build/model/cards/CORNER.spice``
+with ``python3 -m rfmeasure.card``. The first line of a card names the command
+of its run, the run folder and whether ``lna_core`` was the schematic or the
+extracted layout. The target uses the extracted core, and ``make model-cards
+NETLIST=--schematic`` uses the schematic.
+
+``model/example.sp`` loads ``build/model/lna.osdi`` and the tt card, places
+the pads of 150 fF, and prints S21 (``s21_db``) and the noise figure
+(``nf_db``) at 2.44 GHz. It is run from the project's root with ``ngspice -b
+model/example.sp``. With the cards of ``make model-cards NETLIST=--schematic``
+it prints 14.97 dB and 2.08 dB (model, fitted on the schematic).
+``tests/test_model_card.py`` runs the deck on a card written from known
+parameters and holds its noise figure to the closed form above within
+0.002 dB and its S21 to the model's equations within 0.01 dB.
 
 Fit
 ---
 
 The model bench (``python3 -m rfmeasure.model``, bench ``model`` of
 ``signoff/lna.toml``) fits the parameters at each corner from block runs of
-the cells that the sign-off supplies, with the extracted core:
+the cells that the sign-off supplies:
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +101,9 @@ the cells that the sign-off supplies, with the extracted core:
        at the output, which gives the noise current
    * - ``model/front_tran.sp``
      - the same circuit, one power-up and a tone raised in 5 dB steps of
-       20 ns from -40 to -5 dBm
-     - g3, from the steps within 0.5 dB of the first
+       20 ns from -40 to -5 dBm, on a breakpoint grid of 5 ps
+     - g3, from the steps within 0.5 dB of the first, and the input 1 dB
+       compression point
    * - ``model/output.sp``
      - the output match alone, driven at D2 by a test current
      - Cs from the divider it forms with the load, then Rp, Lp and Cp
@@ -48,35 +119,92 @@ is g1·v + 3/4·g3·v³, so g3 comes from a straight-line fit of the gain agains
 v² over the steps within 0.5 dB of the lowest, and no later step is used once
 one step lies outside. At least three such steps are needed, or the fit fails.
 
+The input 1 dB compression point (``p1db_dbm``) is the available power at
+which the transistors' gain has first fallen 1 dB below that of the -40 dBm
+step. It is interpolated between the two steps around the crossing, linearly
+in gain ratio against power in watts, which is exact for a cubic. A sweep that
+never falls by 1 dB has no compression point, and the bench fails rather than
+print one. The stretch row ``p1db_dbm`` records it at every corner.
+
 The model then runs through the same band sweep, .noise and a two-tone
 transient (-30 dBm in each of 2.435 and 2.445 GHz, read over 200 ns), and the
 bench prints ``s21_error_db``, ``s11_band_error_db`` (the difference of the
 worst S11 over the band), ``nf_band_error_db`` (the greatest difference over
 the band), ``compression_error_db`` (the greatest difference of gain
 compression over the steps within 1 dB, which reach past the steps that g3
-was fitted on), ``iip3_dbm``, and each parameter. The parameters and the
-compression of transistors and model are written into the run folder
-(``parameters.txt``, ``model.spice`` and ``compression.csv``).
+was fitted on), ``iip3_dbm``, ``p1db_dbm``,
+``compression_at_minus_10_dbm_db`` (the transistors' gain change at the
+-10 dBm step), and each parameter. The parameters and the compression of
+transistors and model are written into the run folder (``parameters.txt``,
+``model.spice`` and ``compression.csv``).
 
 Every block deck sits in the bench environment of the other benches: pads,
-the RFGND return, the VSS and VDD bonds and the supply decap tied from VDD to
-VSS. The decks restate how ``lna`` ties its blocks to the supplies, so a slip
-in that tie in ``lna`` is not followed by the model. The planted fault
-``tests/faults/decap_to_rfgnd.patch`` returns the decap to RFGND in ``lna``.
-The RF current of the load coil then returns through the bond of M1's source,
-and the whole amplifier's S21 moves by 1.05 to 1.58 dB from the model's at the
-four corners, which fails ``model_s21_error_db`` (``signoff run
-signoff/lna.toml``, faults check). The fault moves the transistor reference
-only, and every figure of the model stays as it was, which is what a slip
-outside the blocks does. That the model is fitted at each corner shows in its
-parameters, which differ from corner to corner.
+the RFGND return, the VSS and VDD bonds, the supply decap tied from VDD to
+VSS, the reference and the enable held high. The decks restate how ``lna``
+ties its blocks to the supplies, so a slip in that tie in ``lna`` is not
+followed by the model. The planted fault ``tests/faults/decap_to_rfgnd.patch``
+returns the decap to RFGND in ``lna``. The RF current of the load coil then
+returns through the bond of M1's source, and the whole amplifier's S21 moves
+by 1.05 to 1.58 dB from the model's at the four corners (release 3, extracted
+layout), which fails ``model_s21_error_db``. The fault moves the transistor
+reference only, which is what a slip outside the blocks does.
 
 g1 is fitted at 2.44 GHz, so ``model_s21_error_db`` checks the fitted input
 and output networks and the way the block decks tie the blocks together, and
 not the cubic or the noise. The compression, noise and S11 rows check those.
 The model is unilateral. Its S12 is zero, where the transistors give about
--33 dB at 2.44 GHz (``whole_sp.raw`` of the model bench at tt), so K of the model is meaningless, and stability must be
+-33 dB at 2.44 GHz, so K of the model is meaningless, and stability must be
 judged on the transistors or on the Touchstone files.
+
+Time step of the compression sweep
+----------------------------------
+
+Large-signal figures depend on the time step, so the compression sweep was
+run on its breakpoint grid and on twice, half and a quarter of it (schematic,
+gain change at the -10 dBm step, P1dB and the model's IIP3):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 36 13 13 13 13
+
+   * - Grid
+     - Command
+     - tt -10 dBm (dB)
+     - tt P1dB (dBm)
+     - tt IIP3 (dBm)
+     - ff_cold P1dB (dBm)
+   * - 10 ps
+     - ``make study-model_step_10ps``
+     - -0.864
+     - -9.35
+     - 0.21
+     - -10.71
+   * - 5 ps
+     - ``make model-cards NETLIST=--schematic``
+     - -0.856
+     - -9.32
+     - 0.31
+     - -10.68
+   * - 2.5 ps
+     - ``make study-model_step_2p5ps``
+     - -0.846
+     - -9.28
+     - 0.37
+     - -10.63
+   * - 1.25 ps
+     - ``make study-model_step_1p25ps``
+     - -0.850
+     - -9.29
+     - 0.29
+     -
+
+Each halving moves the gain change at -10 dBm by about 0.01 dB (0.013 dB at
+ff_cold from 5 to 2.5 ps) and P1dB by 0.05 dB or less, so the compression
+figures have converged at 10 ps already. The IIP3 of the fitted cubic rests on
+the small compression of the steps up to -15 dBm and moves more. The 10 ps
+grid reads it 0.1 dB lower at tt than every finer grid, while the 5, 2.5 and
+1.25 ps grids scatter within 0.08 dB without a trend. The deck therefore uses
+5 ps, which doubles the time of the compression transient.
 
 First cut
 ---------
@@ -85,7 +213,7 @@ The first model bench held D2 at VDD through the 0 V source, so the front end
 gave its short-circuit current, and the output block was the match loaded by
 the front end's drain. At tt it gave S21 within 0.48 dB, but S11 of -13.97 dB
 against -20.14 dB for the transistors (``make study-model_shorted_drain``,
-extracted core).
+release 3, extracted layout).
 
 Cause
 ~~~~~
@@ -93,8 +221,7 @@ Cause
 M2 has a low intrinsic gain at L = 0.15 um, so the swing at D2 reaches node X
 and, through Cgd of M1, the gate. The input impedance of the whole amplifier
 therefore depends on its load. With D2 held still, the input reactance was
-about 12 ohm more capacitive across the band than with the match in place
-(the study's ``front_ac.raw`` against ``whole_sp.raw``).
+about 12 ohm more capacitive across the band than with the match in place.
 
 Fix
 ~~~
@@ -108,13 +235,57 @@ S22 from the transistors.
 Results
 -------
 
-From ``make signoff`` (extracted core), at tt, ss_hot, ss_cold and ff_cold:
-``s21_error_db`` of 0.06, 0.07, 0.07 and 0.06 dB, ``s11_band_error_db`` of
-0.37, 0.35, 0.29 and 0.22 dB, ``nf_band_error_db`` of 0.07, 0.08, 0.06 and
-0.05 dB, and ``iip3_dbm`` of 0.5, 0.4, 0.0 and -1.0 dBm. At tt the compression
-of the model follows that of the transistors within 0.08 dB up to -10 dBm,
-where the transistors compress by 0.88 dB. The model bench takes about 90 s a
-corner, most of it the compression transient.
+``make model-cards NETLIST=--schematic`` ran the model bench at every corner
+on the schematic with the power-down switches in place (model against
+schematic):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - ``s21_error_db`` (dB)
+     - 0.04
+     - 0.04
+     - 0.05
+     - 0.04
+   * - ``s11_band_error_db`` (dB)
+     - 0.06
+     - 0.07
+     - 0.04
+     - 0.04
+   * - ``nf_band_error_db`` (dB)
+     - 0.002
+     - 0.004
+     - 0.003
+     - 0.002
+   * - ``compression_error_db`` (dB)
+     - 0.013
+     - 0.011
+     - 0.145
+     - 0.005
+   * - ``iip3_dbm`` (dBm, model)
+     - 0.31
+     - 0.42
+     - 0.27
+     - -1.41
+   * - ``p1db_dbm`` (dBm, schematic)
+     - -9.32
+     - -9.33
+     - -8.87
+     - -10.68
+   * - ``noise_current_pa_rthz`` (pA/√Hz)
+     - 14.0
+     - 15.8
+     - 12.4
+     - 11.9
+
+The transistors' P1dB lies below the -10 dBm of the largest wanted input at
+ff_cold only. The model bench takes about 15 s a corner on the schematic.
 
 The two-tone check of the fitted cubic against the transistors is in the note
 on the two-tone run.
