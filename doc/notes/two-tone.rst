@@ -32,9 +32,9 @@ misses. On the 10 ps grid of the previous sweep the model read 0.21 dBm
 converged sweep does not confirm.
 
 The stretch row ``iip3_dbm`` (at least -12 dBm) is met by the model with
-10.6 dB or more to spare at every corner (schematic), and the transistors' own figure at tt is 1 dB
-lower, so the row holds either way. The miss stays listed in
-``signoff/pending``.
+10.6 dB or more to spare at every corner (schematic), and the transistors' own
+figure at tt is 1 dB lower, so the row holds either way. The miss stays listed
+in ``signoff/pending``.
 
 Attempts
 --------
