@@ -105,18 +105,18 @@ AGREEMENT = [
     ("\\|gain compression of the model - that of the transistors\\|, to 1 dB", "model_compression_error_db", "dB"),
 ]
 
-# parameter, label, unit, scale
+# parameter, label, unit as the model takes it
 PARAMETERS = [
-    ("rin", "input resistance, noiseless", "ohm", 1),
-    ("lin", "input inductance", "nH", 1e9),
-    ("cin", "input capacitance", "pF", 1e12),
-    ("g1", "linear transconductance", "mS", 1e3),
-    ("g3", "cubic transconductance", "mS/V²", 1e3),
-    ("rp", "output tank resistance", "ohm", 1),
-    ("lp", "output tank inductance", "nH", 1e9),
-    ("cp", "output tank capacitance", "pF", 1e12),
-    ("cs", "output series capacitance", "pF", 1e12),
-    ("in2", "input noise current", "pA/√Hz", None),
+    ("rin", "input resistance, noiseless", "ohm"),
+    ("lin", "input inductance", "H"),
+    ("cin", "input capacitance", "F"),
+    ("g1", "linear transconductance", "A/V"),
+    ("g3", "cubic transconductance", "A/V³"),
+    ("rp", "output tank resistance", "ohm"),
+    ("lp", "output tank inductance", "H"),
+    ("cp", "output tank capacitance", "F"),
+    ("cs", "output series capacitance", "F"),
+    ("noise_current", "noise current density in parallel with the input", "A/√Hz"),
 ]
 
 # rows whose figure is the model's
@@ -292,13 +292,12 @@ def read_parameters(path):
 def parameters(run):
     by_corner = [read_parameters(run.spec / "model" / corner / "parameters.txt") for corner in CORNERS]
     lines = ["| Parameter | Meaning | " + " | ".join(CORNERS) + " | Unit |", "|---|---|" + "---|" * (len(CORNERS) + 1)]
-    for name, label, unit, scale in PARAMETERS:
+    for name, label, unit in PARAMETERS:
         cells = []
         for found in by_corner:
             if name not in found:
                 fail(f"model parameter {name} is missing")
-            value = found[name] ** 0.5 * 1e12 if scale is None else found[name] * scale
-            cells.append(f"{value:.3g}")
+            cells.append(f"{found[name]:.3g}")
         lines.append(f"| {name} | {label} | {' | '.join(cells)} | {unit} |")
     return lines
 
