@@ -29,7 +29,8 @@ gate-route:
 # variants of the design on patched copies, whose rows may fail
 STUDIES := study-no_gate_bypass study-first_gate_loop study-first_input_match \
 	study-release1_input study-divider_070 study-release1_output study-no_supply_decap \
-	study-undamped_decap study-small_decap study-model_shorted_drain
+	study-undamped_decap study-small_decap study-model_shorted_drain \
+	study-wake_half_step study-stress_half_step study-stress_long_tone
 BONDS := --at vdd_bond=0,1n --at vss_bond=0.1n,0.3n
 .PHONY: studies $(STUDIES)
 
@@ -63,6 +64,15 @@ study-small_decap: layout
 study-model_shorted_drain: layout
 	sh studies/study.sh --extracted model_shorted_drain model tt s21_error_db,s11_band_error_db,nf_band_error_db
 
+study-wake_half_step:
+	sh studies/study.sh wake_half_step wake tt,ss_hot off_current_ua,wake_up_ns,wake_up_01_ns
+
+study-stress_half_step:
+	sh studies/study.sh stress_half_step stress ff_cold stress_max_v,vgs_max_v,vgd_max_v,vds_max_v --at enable=1,0
+
+study-stress_long_tone:
+	sh studies/study.sh stress_long_tone stress tt,ff_cold stress_max_v,vds_max_v --at enable=0
+
 # one after another, so that a study never takes more than two cores
 studies:
 	@status=0; for target in gate-route $(STUDIES); do $(MAKE) --no-print-directory $$target || status=1; done; exit $$status
@@ -81,6 +91,23 @@ crossings: layout
 	    signoff sim studies/crossings.toml $$bench --corner $$corner || status=1; \
 	done; done > build/studies/crossings.log 2>&1; \
 	cat build/studies/crossings.log; exit $$status
+
+# input level at which a device first reaches 2.0 V, amplifying and in
+# power-down, once outside CI; signoff sim exits 1 for the rows that the
+# larger tones miss, so the summary checks that every run printed its figure
+ABSOLUTE_MAX_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
+ABSOLUTE_MAX_LEVELS ?= $(shell seq -s, -30 2 10)
+ABSOLUTE_MAX_NETLIST ?= --schematic
+.PHONY: absolute-max
+absolute-max:
+	mkdir -p build/studies
+	@for corner in $$(echo $(ABSOLUTE_MAX_CORNERS) | tr , ' '); do \
+	    signoff sim signoff/lna.toml stress --corner $$corner $(ABSOLUTE_MAX_NETLIST) -j 2 \
+	        --at enable=1,0 --at tone_dbm=$(ABSOLUTE_MAX_LEVELS) --out build/studies/absolute_max.$$corner; \
+	done > build/studies/absolute_max.log 2>&1; \
+	$(PYTHON) -m rfmeasure.absolute_max build/studies/absolute_max.log --corners $(ABSOLUTE_MAX_CORNERS) \
+	    --levels=$(ABSOLUTE_MAX_LEVELS) > build/studies/absolute_max.txt 2>&1; status=$$?; \
+	cat build/studies/absolute_max.txt; exit $$status
 
 # drawn lna_core, from the kit's device generators
 .PHONY: layout layout-plot

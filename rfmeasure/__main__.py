@@ -33,6 +33,12 @@ def positive(text):
     return value
 
 
+def positive_count(text):
+    if not text.isdigit() or int(text) < 1:
+        raise argparse.ArgumentTypeError(f"not a positive whole number: {text!r}")
+    return int(text)
+
+
 def port(text):
     if not text.isdigit() or int(text) < 1:
         raise argparse.ArgumentTypeError(f"not a port number: {text!r}")
@@ -78,6 +84,58 @@ def measure_tran(folder, options):
         raise MeasureError("give --idle, --tone or both")
     return transient.measure_tran(
         raw.read(folder / "tran.raw"), options.idle, options.tone, options.frequency, options.max_step, options.output
+    )
+
+
+def node(text):
+    name, equals, vector = text.partition("=")
+    if not equals or not vector or not name.replace("_", "").isalnum() or name != name.lower():
+        raise argparse.ArgumentTypeError(f"not NAME=VECTOR with a lower-case name: {text!r}")
+    return name, vector
+
+
+def device(text):
+    from rfmeasure import stress
+
+    try:
+        return stress.parse_device(text)
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def measure_wake(folder, options):
+    from rfmeasure import wake
+
+    start, stop = options.off
+    figures = wake.measure_off(
+        raw.read(folder / "off.raw"),
+        start,
+        stop,
+        options.node,
+        options.current_tolerance_ua * 1e-6,
+        options.node_tolerance_mv * 1e-3,
+    )
+    figures.update(
+        wake.measure_wake(
+            raw.read(folder / "wake.raw"),
+            stop,
+            options.frequency,
+            options.periods,
+            options.final_ns * 1e-9,
+            options.settled_db,
+            (("wake_up_ns", 0.5), ("wake_up_01_ns", 0.1)),
+            options.output,
+        )
+    )
+    return figures
+
+
+def measure_stress(folder, options):
+    from rfmeasure import stress
+
+    start, stop = options.window
+    return stress.measure_stress(
+        raw.read(folder / "stress.raw"), start, stop, options.device, options.max_step, options.settled_mv * 1e-3
     )
 
 
@@ -138,6 +196,41 @@ def build_parser():
     tran.add_argument("--max-step", type=positive, default=2e-12)
     tran.add_argument("--output", default="v(rfout)", help="vector of the output port (default: v(rfout))")
     tran.set_defaults(measure=measure_tran)
+
+    wake = kinds.add_parser("wake", parents=[common], help="off current from off.raw and wake-up time from wake.raw")
+    wake.add_argument(
+        "--off", type=finite, nargs=2, metavar=("START", "STOP"), required=True, help="span of the two off windows"
+    )
+    wake.add_argument(
+        "--node",
+        type=node,
+        action="append",
+        default=[],
+        metavar="NAME=VECTOR",
+        help="node that must hold still over the off windows, printed as v_NAME_off_v",
+    )
+    wake.add_argument("--current-tolerance-ua", type=positive, default=0.01, help="largest change of the off current")
+    wake.add_argument("--node-tolerance-mv", type=positive, default=3.0, help="largest change of a node")
+    wake.add_argument("--frequency", type=positive, default=2.44e9)
+    wake.add_argument("--periods", type=positive_count, default=4, help="carrier periods in each envelope fit")
+    wake.add_argument("--final-ns", type=positive, default=40.0, help="length of each of the two final windows")
+    wake.add_argument("--settled-db", type=positive, default=0.005, help="largest change between the final windows")
+    wake.add_argument("--output", default="v(rfout)", help="vector of the output port (default: v(rfout))")
+    wake.set_defaults(measure=measure_wake)
+
+    stress = kinds.add_parser("stress", parents=[common], help="largest device voltages from stress.raw")
+    stress.add_argument("--window", type=finite, nargs=2, metavar=("START", "STOP"), required=True)
+    stress.add_argument(
+        "--device",
+        type=device,
+        action="append",
+        required=True,
+        metavar="NAME:DRAIN,GATE,SOURCE",
+        help="device and the vectors of its terminals",
+    )
+    stress.add_argument("--max-step", type=positive, default=5e-12)
+    stress.add_argument("--settled-mv", type=positive, default=10.0, help="largest change of a peak between halves")
+    stress.set_defaults(measure=measure_stress)
 
     two_tone = kinds.add_parser("two-tone", parents=[common], help="IIP3 from two_tone.raw")
     two_tone.add_argument("--window", type=finite, nargs=2, metavar=("START", "STOP"), required=True)

@@ -23,4 +23,5 @@ def test_mirror_ratio_is_45(ngspice, tmp_path, process, temperature):
     point = raw.read(folder / "mirror_op.raw")
     m1_current = point.real_vector("i(vsource)")[0]
     assert m1_current / 111e-6 == pytest.approx(45, rel=0.03)
-    assert 0.6 < point.real_vector("v(iref)")[0] < 1.0
+    assert 0.6 < point.real_vector("v(xcore.mirror)")[0] < 1.0
+    assert point.real_vector("v(iref)")[0] > point.real_vector("v(xcore.mirror)")[0]

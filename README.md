@@ -123,6 +123,8 @@ Each bench is a plain ngspice deck in `benches/`, with 50 ohm ports at the pads,
 | power | 100 ns ramp of VDD and the reference, then two 100 ns windows from 1.6 us | power_mw, i_m1_ma, v_x |
 | tran | the same power-up, a 20 ns idle window from 1.6 us with 2 ps steps, then a -40 dBm tone at 2.44 GHz | idle_mv, gain_db |
 | ft | operating point and a VGS sweep of one finger of M1 at the core's VDS and VSB | ft_bias_ghz, ft_peak_ghz, density_bias_ua_um, density_peak_ua_um |
+| wake | 100 ns ramp with EN low, two 100 ns off windows from 400 ns, then EN raised at 600 ns with a -40 dBm tone and a breakpoint every 16 ps | off_current_ua, v_x_off_v and the other settled nodes, wake_up_ns, wake_up_01_ns |
+| stress | the same ramp with EN following the supply (`enable=1`) or held low (`enable=0`), a -10 dBm tone from 1.3 us, and 48 periods read from 2.8 us on a breakpoint every 5 ps | the largest \|VGS\|, \|VGD\| and \|VDS\| of each device, vgs_max_v, vgd_max_v, vds_max_v, stress_max_v |
 | model | command bench (`python3 -m rfmeasure.model`): block decks in `model/`, the fit, and the model's sp, noise and two-tone runs | s21_error_db, s11_band_error_db, nf_band_error_db, compression_error_db, iip3_dbm, and each model parameter |
 
 The extracted core renumbers its devices, so no bench probes a device of the amplifier. The op and ft benches read VDSAT, gm and the gate capacitance from their own replicas, each one finger of the extracted device. The model and its fit are described in the note on the behavioural model. The noise figure is the standard one, F = 1 + inoise²/(4·k·290 K·50 ohm), with the source taken at 290 K at every corner. The transient gain is 20·log10(2·Vout/Vsource) from least-squares fits at 2.44 GHz over 48 whole cycles.
@@ -131,7 +133,7 @@ Extraction gives capacitance only, so `lna.spice` keeps what it cannot give as e
 
 ## Use
 
-`make test` runs the tests of `rfmeasure`, of the model and of the kit facts that the design rests on. `make layout` draws the core into `build/layout/lna_core.gds`, `make model` compiles `model/lna.va` into `build/model/lna.osdi` with OpenVAF, and `make signoff` builds both and runs `signoff run` on every configuration in `signoff/`. `make touchstone` writes `build/touchstone/cacao_tank_CORNER.s2p` for each sign-off corner from the sp bench, and `make two-tone` runs the two-tone check of the model once at tt. `make plots` redraws the datasheet's curves from the run folders of `make signoff` (it needs matplotlib, `pip install ".[doc]"`), and `python3 doc/characteristics.py` prints the datasheet's tables from the same run. `make layout-plot` writes the picture of the core with KLayout's Python module (`$PYTHON_EXE`). `make crossings` runs the crossings once, outside CI. `make studies` runs `make gate-route` and every `study-*` target, each of which applies a patch from `studies/` to a copy of the project under `build/studies/` and logs its runs there. `.ci/run` installs the Python packages, runs `make test` and `make signoff`, and prints `signoff/pending`.
+`make test` runs the tests of `rfmeasure`, of the model and of the kit facts that the design rests on. `make layout` draws the core into `build/layout/lna_core.gds`, `make model` compiles `model/lna.va` into `build/model/lna.osdi` with OpenVAF, and `make signoff` builds both and runs `signoff run` on every configuration in `signoff/`. `make touchstone` writes `build/touchstone/cacao_tank_CORNER.s2p` for each sign-off corner from the sp bench, and `make two-tone` runs the two-tone check of the model once at tt. `make plots` redraws the datasheet's curves from the run folders of `make signoff` (it needs matplotlib, `pip install ".[doc]"`), and `python3 doc/characteristics.py` prints the datasheet's tables from the same run. `make layout-plot` writes the picture of the core with KLayout's Python module (`$PYTHON_EXE`). `make crossings` runs the crossings once, outside CI. `make absolute-max` runs the stress bench over tone levels from -30 to +10 dBm in each state at every sign-off corner on the schematic, and prints the level at which a device first reaches 2.0 V. `make studies` runs `make gate-route` and every `study-*` target, each of which applies a patch from `studies/` to a copy of the project under `build/studies/` and logs its runs there. `.ci/run` installs the Python packages, runs `make test` and `make signoff`, and prints `signoff/pending`.
 
 The sign-off is the command `signoff`, which the project needs and does not ship. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which names every row not met and every part of the specification not built yet.
 
