@@ -1,9 +1,15 @@
 .subckt cascode_bias vdd casb en enb vss
 
+* enable filter, 10 kohm and 0.5 pF to vss
+* en comes from the board, so without it the inverter's gate carries the bounce
+* of the ip's vss on top of the whole supply
+xren en en_filtered vss sky130_fd_pr__res_high_po_0p69 l=21
+xcen en_filtered vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
 * enable inverter
-xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1
+xinvp enb en_filtered vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1
 + ad=0.58 as=0.58 pd=2.58 ps=2.58
-xinvn enb en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
+xinvn enb en_filtered vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
 + ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * divider switch, in the upper leg so that casb falls to vss in power-down

@@ -29,6 +29,13 @@ rstrap_s1 s1 s1_lead 0.15
 * interstage coil, resonates the 0.76 pF of node x at 2.44 GHz through cr
 xlr x t coil l=6n
 
+* tank clamp, closed in power-down
+* with m1 and m2 off the tank leaves node x floating and resonant at the
+* carrier, so a tone at rfin swings it and pumps it up, and m2 then holds more
+* than the supply from drain to source
+xsx x enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2
++ ad=1.45 as=2.9 pd=0.58 ps=11.16
+
 * cascode gate wiring, not extracted
 lcasb casb_bias casb 150p
 

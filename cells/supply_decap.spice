@@ -1,9 +1,11 @@
 .subckt supply_decap vdd vss
 
 * 79 pF, 44 units
-* 3.3 ohm in series damps its resonance with the vdd and vss bonds (1.3 nH at
+* 1.3 ohm in series damps its resonance with the vdd and vss bonds (1.3 nH at
 * most, near 0.5 GHz), which an undamped decap drives into oscillation
-xrdamp vdd mid sky130_fd_pr__res_generic_po w=24.1 l=1.65
+* 3.3 ohm damped it harder but left 26 mV of ripple across the rails at ff_cold
+* with a -10 dBm input, past the 20 mV that the stress rows allow
+xrdamp vdd mid sky130_fd_pr__res_generic_po w=60 l=1.65
 xc1 mid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2 mid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc3 mid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -21,12 +21,15 @@ Fix
 ---
 
 ``supply_decap`` places 79 pF of MIM in 44 units from VDD to VSS through
-3.3 ohm of poly. The bond loop is at most 1.3 nH, so the decap resonates with
-it near 0.5 GHz, and 3.3 ohm is close to the loop's characteristic impedance
-of 4 ohm, which damps it. At 2.44 GHz the decap returns Ld's current to VSS,
+1.3 ohm of poly. The bond loop is at most 1.3 nH, so the decap resonates with
+it near 0.5 GHz, where its characteristic impedance is 4 ohm, and the
+resistor holds the loop's Q near 3. The third release used 3.3 ohm, which
+damped the loop harder, but the RF current of Ld through it left 26 mV of
+ripple across the rails at ff_cold with a -10 dBm input, past the 20 mV that
+the stress rows allow (see the note on device voltages). At 2.44 GHz the decap returns Ld's current to VSS,
 so only the VSS bond and the damping resistor stay in series with the output
 tank. On the extracted core, S21 then moves by at most 0.62 dB with the VDD
-bond (``signoff run signoff/lna.toml``).
+bond (``signoff run signoff/lna.toml`` of the third release).
 
 The damping resistor is the larger part of that shift. With the output tank's
 resistive load, an undamped decap also holds K on the schematic (1.70 or

@@ -6,7 +6,7 @@ cacao-tank is the 2.4 GHz low-noise amplifier at the receive input of a wireless
                    VDD -----------+------------------+-----------------------+
                                   |                  |                       |
                              Ld || Rload        Sdiv (ENB)             supply_decap
-                                  |                  |                (79 pF, 3.3 ohm)
+                                  |                  |                (79 pF, 1.3 ohm)
                      D2 ----------+---- Cout -- RFOUT  divider -- CASB       |
                                   M2 -- Rg2 -- bypass -- Rdeq -- 150 pH -+   |
                                   |              |                           VSS

@@ -10,7 +10,7 @@ Every figure in this datasheet names the run that made it and says whether it co
                    VDD -----------+-------------------------+
                                   |                         |
                              Ld || Rload              supply_decap
-                                  |                  (79 pF, 3.3 ohm)
+                                  |                  (79 pF, 1.3 ohm)
                      D2 ----------+---- Cout -- RFOUT        |
                                   M2 -- Rg2 -- bypass -- Rdeq -- 150 pH -- CASB
                                   |              |                (cascode_bias: Sdiv, divider)
@@ -33,7 +33,7 @@ Every figure in this datasheet names the run that made it and says whether it co
 | interstage tank | `lna_front` | Lr 6 nH, with Cr in the core |
 | cascode gate bias | `cascode_bias` | poly divider to 0.94 VDD with Sdiv at VDD, 10.1 pF bypass, the enable inverter |
 | output match | `output_match` | Ld 5.2 nH, Rload 240 ohm, Cout 0.88 pF |
-| supply decoupling | `supply_decap` | 79 pF of MIM through 3.3 ohm |
+| supply decoupling | `supply_decap` | 79 pF of MIM through 1.3 ohm |
 
 ## Ports
 
@@ -174,6 +174,6 @@ The interstage tank comes from a published single-stage cascode LNA at 11 GHz in
 | Cr | a coupling capacitor | 10.1 pF (six MIM units) | Blocks DC and places the series resonance with Lr near 0.65 GHz, well below the band. |
 | gate of M2 | 10 ohm for an estimated 150 pH | 10 ohm for the same 150 pH, a 2.5 pF bypass at the gate and 12 ohm to the fingers | The wider M2 resonated with the 150 pH near 20 GHz (K of 0.54 at tt, `make study-first_gate_loop`, schematic), so the gate is held by a local bypass and the route behind it is damped. |
 | output | Ld 837 pH, matched to 50 ohm | Ld 6 nH at resonance with Cout 0.65 pF, loaded by 300 ohm | The de-Q resistor sets S21 near 14.5 dB, so that the input limits the linearity, and loads the output for stability. |
-| supply | not given | 79 pF through 3.3 ohm from VDD to VSS | Holds K and S21 on VSS bonds of 0.1 to 0.3 nH and VDD bonds up to 1 nH. |
+| supply | not given | 79 pF through 1.3 ohm from VDD to VSS | Holds K and S21 on VSS bonds of 0.1 to 0.3 nH and VDD bonds up to 1 nH. |
 
 The tank lowers the noise figure by only 0.03 to 0.13 dB here (the two noise figure rows above), because at 2.44 GHz the capacitance of node X takes a small share of the signal current, and the output resistance of M1 loads node X more than the tank does.
