@@ -129,11 +129,16 @@ CROSSINGS := tt_low_hot tt_high_cold ff_low_hot \
 	ss_lowrc_low_hot ss_lowrc_low_cold ss_lowrc_high_hot ss_lowrc_high_cold \
 	ff_highrc_low_hot ff_highrc_low_cold ff_highrc_high_hot ff_highrc_high_cold
 CROSSING_BENCHES := op sp noise power
-crossings: layout
+# the off current binds where the process is fast and the junctions hot
+WAKE_CROSSINGS := ff_low_hot ff_highrc_low_hot ff_highrc_high_hot
+crossings: layout model
 	mkdir -p build/studies
 	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	    signoff sim studies/crossings.toml $$bench --corner $$corner || status=1; \
 	done; done > build/studies/crossings.log 2>&1; \
+	for corner in $(WAKE_CROSSINGS); do \
+	    signoff sim studies/crossings.toml wake --corner $$corner >> build/studies/crossings.log 2>&1 || status=1; \
+	done; \
 	cat build/studies/crossings.log; exit $$status
 
 # input level at which a device first reaches 2.0 V, amplifying and in

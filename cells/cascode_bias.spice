@@ -12,6 +12,11 @@ xinvp enb en_filtered vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1
 xinvn enb en_filtered vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
 + ad=0.29 as=0.29 pd=1.58 ps=1.58
 
+* enb hold, 1 pF to vss
+* the gates of the switches couple x, d2 and the rails into enb, and the
+* switches at vdd hold the whole supply against it
+xcenb enb vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
 * divider switch, in the upper leg so that casb falls to vss in power-down
 * and node x follows it. about 190 ohm on, taken out of the upper resistor
 xsdiv top enb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=4

@@ -33,8 +33,9 @@ xlr x t coil l=6n
 * with m1 and m2 off the tank leaves node x floating and resonant at the
 * carrier, so a tone at rfin swings it and pumps it up, and m2 then holds more
 * than the supply from drain to source
-xsx x enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2
-+ ad=1.45 as=2.9 pd=0.58 ps=11.16
+* 40 um, because 10 um still let x swing 25 mV below vss at ff_cold
+xsx x enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8
++ ad=5.8 as=7.25 pd=2.32 ps=12.9
 
 * cascode gate wiring, not extracted
 lcasb casb_bias casb 150p

@@ -144,22 +144,28 @@ def read_rows(path):
 
 def read_values(path):
     values = defaultdict(dict)
-    sources = defaultdict(set)
     try:
         with open(path, newline="") as table:
             for record in csv.DictReader(table):
                 values[record["row"]][record["where"]] = float(record["value"])
-                sources[record["row"]].add(record["netlist"])
     except (OSError, KeyError, ValueError, TypeError) as error:
         fail(f"{path}: {error}")
-    return values, sources
+    return values
 
 
 class Run:
     def __init__(self, spec):
         self.spec = spec
-        self.values, self.sources = read_values(spec / "values.csv")
+        self.values = read_values(spec / "values.csv")
         self.rows = read_rows(CONFIGURATION)
+
+        # the run simulates the drawn core extracted, or its schematic when it has no layout
+        netlist = spec.parent / "netlists" / "lna_core.spice"
+        try:
+            first = netlist.read_text().splitlines()[0]
+        except (OSError, IndexError) as error:
+            fail(f"{netlist}: {error}")
+        self.core = "extracted" if "extracted" in first else "schematic"
 
     def row(self, name):
         if name not in self.rows:
@@ -184,14 +190,9 @@ class Run:
     def source(self, name):
         if name in MODEL_ROWS or name.startswith("model_"):
             return "model"
-        found = self.sources.get(name)
-        if not found:
+        if name not in self.values:
             fail(f"row {name} has no value in {self.spec / 'values.csv'}")
-        if found == {"extracted"}:
-            return "extracted"
-        if found == {"schematic"}:
-            return "schematic"
-        return " and ".join(sorted(found))
+        return self.core
 
     def corners(self, name):
         """The worst value at each sign-off corner that the row holds, or None."""

@@ -12,8 +12,11 @@ core then changed the output match and the input network (S4 to S6), and
 those changes had the same kind of review, by a reviewer who had only the
 requirements and the design (V1 and V2). The model of the third release
 changed the model bench and the replica devices (M1 to M3), and the model
-had the same kind of review (V3 to V9). Each finding names the test or run
-that covers it. Figures come from the extracted core in
+had the same kind of review (V3 to V9). The third release was then run as
+the engineer who integrates it would run it (I1 to I9), and the plan of the
+power-down mode had its own review on the schematic (D1 to D4). Building the
+power-down mode and the lower gate resistance changed the design in four
+more places (S7 to S10). Each finding names the test or run that covers it. Figures come from the extracted core in
 ``signoff run signoff/lna.toml`` unless the row says otherwise.
 
 .. list-table::
@@ -372,3 +375,134 @@ that covers it. Figures come from the extracted core in
      - low
      - Tests added, and the parameters are printed as plain numbers.
      - test_fit, test_model_bench.
+   * - I1
+     - With VSS bonded through 0.3 nH and VDD through 1 nH, the reference
+       source's 1 pF returned to the board supply sat between the IP's VSS and
+       the board through the mirror bypass, and K fell to 1.24 at tt and 1.21
+       at ff_cold on the schematic (2.47 and 2.27 with it returned to the IP's
+       VDD, ``make study-reference_line``).
+     - high
+     - Sref sits between IREF and the mirror bypass, and its on-resistance
+       isolates the two at RF.
+     - The rows with the reference returned to the board supply at both ends
+       of both bond ranges, every corner, K held to the budget of 1.2.
+   * - I2
+     - The IP could not be switched off, and drew 0.69 mA at tt with the
+       reference removed.
+     - high
+     - The power-down mode: Sref, Spd, Sdiv and the enable inverter.
+     - off_current_ua and wake_up_ns at every corner, the wake bench at the
+       fast and hot crossings (``make crossings``).
+   * - I3
+     - A 0 dBm tone took M1's gate-drain voltage past 2.0 V, and no input
+       level that the IP survives was stated.
+     - high
+     - A stress bench on a 5 ps grid, in both states, and the absolute
+       maximum input in the datasheet (``make absolute-max``).
+     - stress_amplifying_v and stress_power_down_v at every corner. The
+       absolute-maximum record in the note on device voltages.
+   * - I4
+     - Large-signal figures moved with the time step.
+     - medium
+     - Each large-signal bench was run once with its step halved: the
+       compression sweep (10, 5, 2.5 and 1.25 ps, now 5 ps), the stress bench
+       (5 and 2.5 ps) and the wake bench (16 and 8 ps).
+     - ``make study-model_step_2p5ps``, ``make study-stress_half_step``,
+       ``make study-wake_half_step``, each recorded in its bench's note.
+   * - I5
+     - The datasheet gave the model's noise in pA/√Hz while the model took a
+       power density in A²/Hz.
+     - medium
+     - The model takes ``noise_current`` in A/√Hz, every parameter's
+       description names its unit, and the datasheet gives each parameter in
+       the unit that the model takes. ``make model-cards`` writes a card for
+       each corner, and ``model/example.sp`` uses one.
+     - test_model_card runs the example deck and holds its noise figure to
+       the closed form.
+   * - I6
+     - S22 over the band was -9.2 dB at ff_cold.
+     - medium
+     - The output match was moved to a lower resistance at D2 with a larger
+       Cout (see S7).
+     - s22_band_db at every corner, -10 dB or better.
+   * - I7
+     - The input 1 dB compression point near -10 dBm was stated nowhere.
+     - medium
+     - The model bench prints the transistors' input P1dB from its
+       compression sweep.
+     - The stretch row p1db_dbm at every corner, and the datasheet.
+   * - I8
+     - Supply power follows the reference at about 65 uW a microamp, and no
+       reference range was stated.
+     - low
+     - The range is 80 to 120 uA at tt.
+     - The reference range rows (S21, S11, NF, K and power) at both ends.
+   * - I9
+     - The README's results table was copied by hand and repeated the
+       datasheet, and the Touchstone comment named a run folder.
+     - low
+     - ``python3 doc/characteristics.py --write`` prints the README's and the
+       datasheet's tables from one run. The README keeps the design, its
+       diagram and its results, and sends the reader to the datasheet. The
+       unused import in rfmeasure/fit.py is gone.
+     - Reading of the documents.
+   * - D1
+     - An nfet Sref with its gate at VDD stays in weak inversion at ss and
+       1.62 V.
+     - high
+     - Sref is a pfet with its gate on ENB and its well on IREF.
+     - Every row at ss_cold and ss_hot. The op bench prints v_iref,
+       i_reference_ua and reference_compliance_v.
+   * - D2
+     - With Sdiv in the lower divider leg CASB rises to VDD in power-down and
+       node X to about 1.67 V while G1 sits at VSS.
+     - medium
+     - Sdiv sits in the upper leg at VDD, so CASB and X fall to VSS.
+     - stress_power_down_v at every corner.
+   * - D3
+     - A power-down bench that starts from a supply ramp can read nodes still
+       charging.
+     - medium
+     - The wake bench reads two off windows and is refused when the current
+       or any listed node moves between them.
+     - off_current_ua at every corner, with the settled node voltages printed.
+   * - D4
+     - The plan's wake-up budget came from estimates.
+     - low
+     - The bound stays at 1 us with no fast-charge path.
+     - wake_up_ns at every corner, wake_up_01_ns recorded.
+   * - S7
+     - A larger de-Q resistor (480 ohm) centred S22 at ff_cold but put
+       more than 2.0 V from drain to source on M2 at ff_cold with a -10 dBm
+       input.
+     - medium
+     - A lower resistance at D2 (240 ohm), a larger Cout (0.88 pF) and Ld
+       of 5.2 nH. S21 falls by about 1 dB.
+     - s22_band_db and stress_amplifying_v at every corner,
+       ``make study-release3_output``.
+   * - S8
+     - In power-down node X has no DC path and its tank is resonant at the
+       carrier, so a tone at RFIN swung it below VSS and pumped it up over
+       tens of microseconds, and M2 held more than 2.0 V from drain to source
+       at ff_cold.
+     - medium
+     - A 10 um nfet clamps X to VSS in power-down, with its gate on ENB.
+     - stress_power_down_v at every corner, ``make study-stress_long_tone``.
+   * - S9
+     - EN comes from the board, so the enable inverter held the whole supply
+       plus the bounce of the IP's VSS, and the RF current of Ld through the
+       decap's 3.3 ohm left 26 mV of ripple across the rails at ff_cold with
+       a -10 dBm input.
+     - medium
+     - EN reaches the inverter through 10 kohm and 0.5 pF to VSS, and the
+       decap's damping is 1.3 ohm, which still holds the bond loop's Q near 3.
+     - stress_amplifying_v at every corner, the package rows.
+   * - S10
+     - The third release's 6 ohm estimate of the M1 gate resistance left out
+       the poly contacts and necks. Counted in full the one-end geometry is
+       8.5 ohm.
+     - medium
+     - Poly strips contact every finger at both ends and the gate bars form
+       a ring fed from the G1 lead, 1.9 ohm. The match was recentred on the
+       50 fF that this adds at G1.
+     - nf_band_db at every corner, ``make study-one_end_gate``.

@@ -1,9 +1,9 @@
 Output match
 ============
 
-The output tank is tuned to resonance at 2.44 GHz, and a 300 ohm poly
-resistor across Ld sets the gain and loads the output. Ld is 6 nH and Cout
-0.65 pF.
+The output tank is tuned to resonance at 2.44 GHz, and a 240 ohm poly
+resistor across Ld sets the gain and loads the output. Ld is 5.2 nH and Cout
+0.88 pF.
 
 Cause
 -----
@@ -23,7 +23,24 @@ Fix
 ---
 
 At resonance S21 has no first-order dependence on the inductance, so a bond in
-series with Ld moves it little, and the 300 ohm (``xrload``) takes the gain to
-about 14 dB. The load damps the gate loop of M2 from the drain, so that the
+series with Ld moves it little, and the de-Q resistor (``xrload``) takes the gain to
+about 13.5 dB. The load damps the gate loop of M2 from the drain, so that the
 amplifier holds K without the gate bypass too. The noise of the resistor is
 referred through the full gain of the amplifier.
+
+S22 and the swing at D2
+-----------------------
+
+The third release's match (Ld 6 nH, 300 ohm, Cout 0.65 pF) left S22 at
+-9.7 dB at ff_cold against -15.4 dB at tt (``make study-release3_output``,
+schematic). At ff_cold the low-resistance corner lowers the resistance at D2
+while the low-capacitance corner raises the Q of Cout, so the resistance that
+Cout transforms to 50 ohm and the one it is offered move apart. A larger
+de-Q resistor centres ff_cold but raises the gain and the swing at D2, and
+with 480 ohm M2 held more than 2.0 V from drain to source at ff_cold with a
+-10 dBm input. The match was therefore moved the other way, to a lower
+resistance at D2 (240 ohm) transformed by a larger Cout (0.88 pF, a lower Q)
+and resonated by a smaller Ld (5.2 nH). That holds S22 at -12.5 dB or better
+at every corner on the extracted core, lowers S21 by about 1 dB to 13 to
+14 dB, and keeps the swing at D2 inside the stress rows (see the note on
+device voltages).

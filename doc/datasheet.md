@@ -30,8 +30,8 @@ Every figure in this datasheet names the run that made it and says whether it co
 |---|---|---|
 | input match | `lna_front` in `cells/lna.spice` | Lg 8.6 nH, Cin 5.0 pF (three MIM units), Ls 0.5 nH |
 | core (drawn) | `lna_core` | M1 and M2 (90 fingers of 3.5 um at 0.15 um), Cr 10.1 pF, Mb (1:45), Rb, the M2 gate bypass (2.5 pF) with Rdeq 10 ohm and Rg2 12 ohm, Sref and Spd |
-| interstage tank | `lna_front` | Lr 6 nH, with Cr in the core |
-| cascode gate bias | `cascode_bias` | poly divider to 0.94 VDD with Sdiv at VDD, 10.1 pF bypass, the enable inverter |
+| interstage tank | `lna_front` | Lr 6 nH, with Cr in the core, and a 40 um nfet that clamps node X to VSS in power-down |
+| cascode gate bias | `cascode_bias` | poly divider to 0.94 VDD with Sdiv at VDD, 10.1 pF bypass, the enable inverter with 10 kohm and 0.5 pF on EN and 1 pF on ENB |
 | output match | `output_match` | Ld 5.2 nH, Rload 240 ohm, Cout 0.88 pF |
 | supply decoupling | `supply_decap` | 79 pF of MIM through 1.3 ohm |
 
