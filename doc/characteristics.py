@@ -198,7 +198,8 @@ class Run:
         """The worst value at each sign-off corner that the row holds, or None."""
         row = self.row(name)
         found = self.values.get(name, {})
-        held = row.get("corners", CORNERS)
+        # a mismatch row runs its samples at the typical corner
+        held = row.get("corners", ["tt"] if "samples" in row else CORNERS)
         least = self.least_is_worst(name)
         result = []
         for corner in CORNERS:
