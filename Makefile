@@ -148,7 +148,7 @@ ABSOLUTE_MAX_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
 ABSOLUTE_MAX_LEVELS ?= $(shell seq -s, -30 2 10)
 ABSOLUTE_MAX_NETLIST ?= --schematic
 .PHONY: absolute-max
-absolute-max:
+absolute-max: model
 	mkdir -p build/studies
 	@for corner in $$(echo $(ABSOLUTE_MAX_CORNERS) | tr , ' '); do \
 	    signoff sim signoff/lna.toml stress --corner $$corner $(ABSOLUTE_MAX_NETLIST) -j 2 \

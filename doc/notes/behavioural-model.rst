@@ -289,3 +289,24 @@ ff_cold only. The model bench takes about 15 s a corner on the schematic.
 
 The two-tone check of the fitted cubic against the transistors is in the note
 on the two-tone run.
+
+Compression after the output match changed
+-------------------------------------------
+
+The table above was run before the output match moved to a lower resistance
+at D2 (see the note on the output match). With the present match the
+transistors compress less and later (P1dB near -7 dBm at tt), and their
+compression grows more slowly than a cubic between -15 and -10 dBm. At
+ss_cold on the extracted core (``make signoff``, ``compression.csv`` of the
+model bench) the transistors' gain falls by 0.27 dB at -15 dBm and 0.53 dB at
+-10 dBm, where the cubic fitted on the steps below 0.5 dB gives 0.27 and
+0.88 dB. ``compression_error_db`` is therefore 0.20 to 0.35 dB over the
+corners, above its 0.2 dB, and the row is listed in ``signoff/pending``.
+
+The fit was left as it is. Fitting g3 out to the -10 dBm step would bring the
+cubic closer there, but the row would then compare the model with the very
+steps that it was fitted on, and the weaker g3 would raise the model's IIP3,
+further from the transistors' two-tone figure. That variant was not run. The transistors'
+curve, which bends back toward the small-signal gain as the rectified current
+raises the bias of M1, calls for a term above the cubic or for a bias that
+follows the input, and the model has neither.

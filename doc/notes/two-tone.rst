@@ -31,6 +31,15 @@ misses. On the 10 ps grid of the previous sweep the model read 0.21 dBm
 (``make study-model_step_10ps``) and the check passed by 0.06 dB, which the
 converged sweep does not confirm.
 
+After the output match moved to a lower resistance at D2 and the tank clamp
+and the enable filter were added, ``make two-tone NETLIST=--schematic`` gives
+-0.37 dBm for the transistors (-0.36 dBm over the earlier window) and
++0.76 dBm for the model, 1.13 dB apart. The target stopped before its
+comparison in that run, because the model bench missed its own compression
+row (see the note on the behavioural model), so the difference is taken from
+the two figures that the run printed. The attempts below were run before that
+change.
+
 The stretch row ``iip3_dbm`` (at least -12 dBm) is met by the model with
 10.6 dB or more to spare at every corner (schematic), and the transistors' own
 figure at tt is 1 dB lower, so the row holds either way. The miss stays listed
