@@ -7,10 +7,12 @@ xren en en_filtered vss sky130_fd_pr__res_high_po_0p69 l=21
 xcen en_filtered vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * enable inverter
-xinvp enb en_filtered vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1
+* sized to pull enb up with vdd during a power-up with en low, so that sdiv
+* does not charge casb, which the lower divider resistor then drains slowly
+xinvp enb en_filtered vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2
++ ad=1.16 as=2.32 pd=0.58 ps=9.16
+xinvn enb en_filtered vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
 + ad=0.58 as=0.58 pd=2.58 ps=2.58
-xinvn enb en_filtered vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
-+ ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * enb hold, 1 pF to vss
 * the gates of the switches couple x, d2 and the rails into enb, and the
