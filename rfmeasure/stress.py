@@ -60,7 +60,7 @@ def measure_stress(plot, start, stop, devices, max_step, settled):
             figures[f"{name}_{kind}_v"] = whole[kind]
             worst[kind] = max(worst[kind], whole[kind])
 
-    for kind in KINDS:
-        figures[f"{kind}_max_v"] = worst[kind]
-    figures["stress_max_v"] = max(worst.values())
-    return figures
+    # the largest first, because signoff's console line shortens a long list
+    summary = {"stress_max_v": max(worst.values())}
+    summary.update({f"{kind}_max_v": worst[kind] for kind in KINDS})
+    return {**summary, **figures}

@@ -67,7 +67,7 @@ def test_known_sinusoid_peaks(raw_file, rfmeasure, tmp_path):
     assert figures["vgd_max_v"] == pytest.approx(max(EXPECTED["vgd"], 1.8), abs=2e-3)
     assert figures["vds_max_v"] == pytest.approx(EXPECTED["vds"], abs=2e-3)
     assert figures["stress_max_v"] == pytest.approx(max(*EXPECTED.values(), 1.8), abs=2e-3)
-    assert list(figures)[-4:] == ["vgs_max_v", "vgd_max_v", "vds_max_v", "stress_max_v"]
+    assert list(figures)[:4] == ["stress_max_v", "vgs_max_v", "vgd_max_v", "vds_max_v"]
 
 
 def test_terminals_in_both_orders(raw_file, rfmeasure, tmp_path):

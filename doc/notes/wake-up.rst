@@ -10,11 +10,11 @@ Bench
 -----
 
 ``benches/wake.sp`` ramps the supply and the reference in 100 ns with EN held
-low. EN rises in 1 ns at 600 ns, through the bench's 1 kohm, and a -40 dBm
+low. EN rises in 1 ns at 1.2 us, through the bench's 1 kohm, and a -40 dBm
 tone at 2.44 GHz (6.325 mV of open-circuit amplitude from 50 ohm) starts at
-RFIN at the same time. The run ends at 2.0 us, 1.4 us after EN rises. A PWL
-source places a breakpoint every 16 ps from 600 ns, 25 points a carrier
-period. The run stops at 605 ns to write the supply current and the node
+RFIN at the same time. The run ends at 2.6 us, 1.4 us after EN rises. A PWL
+source places a breakpoint every 16 ps from 1.2 us, 25 points a carrier
+period. The run stops at 1.205 us to write the supply current and the node
 voltages of the off windows to ``off.raw``, then resumes and writes the
 output, the source, EN and VDD to ``wake.raw``.
 
@@ -24,9 +24,9 @@ output, the source, EN and VDD to ``wake.raw``.
 Figure                    Meaning
 ========================  =====================================================
 off_current_ua            mean current from the supply, reference branch
-                          included, from 500 to 600 ns
-off_current_earlier_ua    the same from 400 to 500 ns
-v_NAME_off_v              node voltage at 600 ns, for X, CASB, G1, the mirror,
+                          included, from 1.1 to 1.2 us
+off_current_earlier_ua    the same from 1.0 to 1.1 us
+v_NAME_off_v              node voltage at 1.2 us, for X, CASB, G1, the mirror,
                           IREF and D2
 wake_up_ns                from the 50 % crossing of EN to the time after which
                           the output amplitude stays within 0.5 dB of its
@@ -54,6 +54,14 @@ more than 3 mV between the windows, when EN is not below half of VDD over
 them, when the last two 97-period windows of the output differ by more than
 0.005 dB, and when the step after EN rises is longer than a twentieth of a
 period.
+
+The supply ramp couples D2 into CASB through M2 and the gate bypass, and
+CASB then drains through the lower divider resistor with a time constant near
+0.45 us. With the off windows at 400 to 600 ns, CASB moved by 4.3 to 6.0 mV
+between them on the extracted core, and every corner was refused (``make
+signoff`` before the windows moved). The enable inverter of that run was
+2 um wide and let ENB lag the ramp, so Sdiv also charged CASB a little. The
+inverter's pfet is now 8 um and the windows start at 1 us.
 
 Results
 -------
