@@ -71,7 +71,6 @@ POWER_DOWN = [
     ("wake-up, EN rising to S21 within 0.5 dB of its final value", "wake_up_ns", "ns", 0),
     ("wake-up, EN rising to S21 within 0.1 dB of its final value", "wake_up_01_ns", "ns", 0),
     ("S21 at 2.44 GHz in power-down", "s21_power_down_db", "dB", 1),
-    ("S11, worst over the band, in power-down", "s11_band_power_down_db", "dB", 1),
     ("largest VGS, VGD or VDS of any device, -10 dBm input, amplifying", "stress_amplifying_v", "V", 2),
     ("largest VGS, VGD or VDS of any device, -10 dBm input, power-down", "stress_power_down_v", "V", 2),
 ]

@@ -35,8 +35,9 @@ Mb              mirror        mirror        vss           mb\_...
 Sref (pfet)     mirror        enb           iref          sref\_...
 Spd             mirror        enb           vss           spd\_...
 Sdiv (pfet)     top           enb           vdd           sdiv\_...
-inverter pfet   enb           en            vdd           inverter_pfet\_...
-inverter nfet   enb           en            vss           inverter_nfet\_...
+inverter pfet   enb           en_filtered   vdd           inverter_pfet\_...
+inverter nfet   enb           en_filtered   vss           inverter_nfet\_...
+tank clamp      x             enb           vss           tank_clamp\_...
 ==============  ============  ============  ============  =================
 
 The rows ``stress_amplifying_v`` and ``stress_power_down_v`` (project's own)
@@ -47,7 +48,8 @@ Convergence
 -----------
 
 ``make study-stress_half_step`` runs the bench at ff_cold in both states with
-the grid at 2.5 ps (largest step 1.3 ps), on the schematic.
+the grid at 2.5 ps (largest step 1.3 ps), on the schematic. It ran on the
+first cut, before the tank clamp, the enable filter and the decap change.
 
 ==========  =============  ===========  ===========  ==========
 State       Figure         5 ps grid    2.5 ps grid  Change
@@ -64,69 +66,64 @@ ff_cold --schematic -j 2 --at enable=1,0``. Every figure moves by less than
 Results
 -------
 
-``signoff sim signoff/lna.toml stress --corner tt,ss_hot,ss_cold,ff_cold
---schematic -j 2`` gives, with a -10 dBm tone on the schematic (the drawn core
-is being redrawn, so no extracted figure is recorded yet):
+``make signoff`` of this release gives, with a -10 dBm tone on the extracted
+layout:
 
 ==========  ===========  ======================  ===========  ======================
 Corner      Amplifying   Device                  Power-down   Device
             (V)                                  (V)
 ==========  ===========  ======================  ===========  ======================
-tt          1.848        inverter, EN to ENB     1.842        M2, drain to source
-ss_hot      1.701        M2, drain to source     1.637        M2, drain to source
-ss_cold     1.787        M2, drain to source     1.708        M2, drain to source
-ff_cold     2.030        inverter, EN to ENB     2.044        M2, drain to source
+tt          1.812        Sdiv, VDD to ENB        1.812        tank clamp, ENB to X
+ss_hot      1.632        Sdiv, VDD to ENB        1.637        tank clamp, ENB to X
+ss_cold     1.631        Sdiv, VDD to ENB        1.631        tank clamp, ENB to X
+ff_cold     1.993        Sdiv, VDD to ENB        1.987        tank clamp, ENB to X
 ==========  ===========  ======================  ===========  ======================
 
-The run takes 38 s for the eight runs on two cores.
+In both states the largest voltage is the supply itself across a switch, with
+the ripple that the tone leaves on it, so ff_cold at 1.98 V binds with 7 to
+13 mV to spare. Three changes brought it there from the first cut, which
+missed both rows at ff_cold on the schematic (2.030 V amplifying, across the
+enable inverter, and 2.044 V in power-down, across M2):
 
-Amplifying, the largest voltage at -10 dBm is across the enable inverter at
-tt and ff_cold (EN, referred to the board, against ENB, which sits on the
-IP's VSS as it moves on its bond) and across M2's drain and source at ss_hot
-and ss_cold. In power-down, node X is left without a DC path, and the tank
-that parallel-resonates it at the carrier lets the tone through Cgd of M1
-swing it by about 0.1 V. M2's drain then sits at VDD while its source swings
-below VSS, so M2's VDS reaches the supply plus that swing, 2.044 V at
-ff_cold. Both rows are therefore missed at ff_cold on the schematic.
-
-In power-down the tone also pumps node X up through M2, which conducts on
-each negative swing of X, and X settles over tens of microseconds. A higher
-X lowers M2's VDS, so the figure read 1.5 us into the tone lies above the
-settled one. ``make study-stress_long_tone`` reads the bench in power-down after
-18.7 us of tone in place of 1.5 us, on the schematic: ``stress_max_v`` falls
-from 1.842 to 1.804 V at tt and from 2.044 to 2.019 V at ff_cold, where X was
-still rising, so the row is missed at ff_cold either way. The bench keeps the
-earlier window, because a burst after a quiet power-down starts with X at
-VSS and is read high rather than low.
+- In power-down node X had no DC path, and its tank, resonant at the carrier,
+  let the tone through Cgd of M1 swing it about 0.1 V below VSS while D2 sat
+  at VDD, and pumped it up over tens of microseconds. A 40 um nfet now clamps
+  X to VSS in power-down (10 um still let it swing 25 mV below VSS on the
+  extracted core, 2.007 V).
+- EN is referred to the board, so the inverter held the supply plus the
+  bounce of the IP's VSS. EN now reaches the inverter through 10 kohm and
+  0.5 pF to VSS, and ENB is held by 1 pF to VSS, because the gates of the
+  switches coupled X and the rails into it.
+- The RF current of Ld through the decap's 3.3 ohm left 26 mV of ripple
+  across the rails at ff_cold. The damping is now 1.3 ohm.
 
 Absolute maximum input
 ----------------------
 
 ``make absolute-max`` runs the bench in both states at every sign-off corner
-on the schematic, with the tone from -30 to +10 dBm in 2 dB steps (168 runs,
-17 minutes on two cores), and ``python3 -m rfmeasure.absolute_max`` reports
-the level at which ``stress_max_v`` first reaches 2.0 V, interpolated
-linearly in dBm between the two levels around it. A state that never
-reaches 2.0 V in the sweep, or a run that printed no figure, is reported as
-such and given no level.
+on the schematic, and ``python3 -m rfmeasure.absolute_max`` reports the level
+at which ``stress_max_v`` first reaches 2.0 V, interpolated linearly in dBm
+between the two levels around it. A state that never reaches 2.0 V in the
+sweep, or a run that printed no figure, is reported as such and given no
+level. The recorded run raised the tone from -12 to +8 dBm in 2 dB steps
+(``make absolute-max ABSOLUTE_MAX_LEVELS=-12,-10,...,8``, 88 runs) on the
+present design:
 
 ==========  ================  ==========================================
 Corner      State             2.0 V first reached at
 ==========  ================  ==========================================
-tt          amplifying        -7.41 dBm (M2 VDS)
-tt          power-down        +0.91 dBm (M1 VGD)
-ss_hot      amplifying        -2.90 dBm (M2 VDS)
-ss_hot      power-down        +0.99 dBm (M1 VGD)
-ss_cold     amplifying        -6.03 dBm (M2 VDS)
-ss_cold     power-down        +1.24 dBm (M1 VGD)
-ff_cold     amplifying        -17.30 dBm (enable inverter)
-ff_cold     power-down        -22.05 dBm (M2 VDS)
+tt          amplifying        +0.14 dBm
+tt          power-down        +4.53 dBm
+ss_hot      amplifying        +2.18 dBm
+ss_hot      power-down        +4.57 dBm
+ss_cold     amplifying        +2.08 dBm
+ss_cold     power-down        +4.66 dBm
+ff_cold     amplifying        -5.91 dBm
+ff_cold     power-down        -1.86 dBm
 ==========  ================  ==========================================
 
-At ff_cold the devices that hold the whole supply (the enable inverter, M2
-in power-down) start 15 and 12 mV below 2.0 V at -30 dBm, so any ripple of a
-few millivolts reaches the limit, and the level there says more about the
-20 mV allowance than about the input. In power-down the figure is not
-monotonic in the level (at tt, 1.861 V at -12 dBm and 1.805 V at -8 dBm),
-because a larger tone pumps node X up further within the 1.5 us before the
-window. The levels are therefore those of the first 1.5 us of a burst.
+At ff_cold the switches that hold the whole supply start a few millivolts
+below 2.0 V (1.999 V at -6 dBm amplifying and at -2 dBm in power-down), so
+the level there is set by the ripple that the tone adds to the rails rather
+than by the signal path. The datasheet rounds the ff_cold levels down to
+-6 and -2 dBm as the absolute maximum input.

@@ -66,25 +66,21 @@ inverter's pfet is now 8 um and the windows start at 1 us.
 Results
 -------
 
-``signoff sim signoff/lna.toml wake --corner tt,ss_hot,ss_cold,ff_cold
---schematic -j 2`` gives, on the schematic (the drawn core is being redrawn,
-so no extracted figure is recorded yet):
+``make signoff`` of this release gives, on the extracted layout:
 
-=========  ==========  ==========  =========  =========  ===========  ==============
-Corner     Off, 400 to Off, 500 to  V(X)       V(CASB)    wake_up_ns   wake_up_01_ns
-           500 ns (nA) 600 ns (nA)  (mV)       (mV)
-=========  ==========  ==========  =========  =========  ===========  ==============
-tt         3.69        3.52        0.04       3.67       462.6        641.3
-ss_hot     8.10        7.98        0.13       3.79       604.5        832.4
-ss_cold    0.64        0.54        0.02       3.49       597.7        812.0
-ff_cold    1.88        1.60        0.03       3.13       332.5        462.9
-=========  ==========  ==========  =========  =========  ===========  ==============
+=========  ===========  ===========  =========  =========  ===========  ==============
+Corner     Off, 1.0 to  Off, 1.1 to  V(X)       V(CASB)    wake_up_ns   wake_up_01_ns
+           1.1 us (nA)  1.2 us (nA)  (mV)       (mV)
+=========  ===========  ===========  =========  =========  ===========  ==============
+tt         3.63         3.52         0.00       2.39       483.4        666.0
+ss_hot     8.31         8.15         0.00       4.08       634.6        869.7
+ss_cold    0.74         0.65         0.00       2.71       629.5        848.6
+ff_cold    1.40         1.27         0.00       1.10       346.6        481.4
+=========  ===========  ===========  =========  =========  ===========  ==============
 
-G1 and the mirror sit within 11 uV of VSS and IREF and D2 at VDD at every
-corner. Both rows are met with ss_hot binding, at 8.0 nA against 1 uA and at
-604.5 ns against 1 us. The four runs take 55 s on two cores, about 26 s of
-CPU time a corner with the post-processing, and ``wake.raw`` holds about
-48 MB.
+G1 and the mirror sit within 6 uV of VSS, and IREF and D2 at VDD, at every
+corner. Both rows are met with ss_hot binding, at 8.2 nA against 1 uA and at
+635 ns against 1 us.
 
 Convergence
 -----------
@@ -94,4 +90,5 @@ the schematic. At tt it gives 462.35 and 641.50 ns (16 ps: 462.57 and
 641.30 ns), and at ss_hot 604.57 and 833.39 ns (16 ps: 604.48 and
 832.42 ns), so the times move by less than 1 ns and the 16 ps grid is kept.
 The off current does not depend on the grid, which starts after the off
-windows.
+windows. The study ran on the schematic with the off windows at 400 to 600 ns,
+before they moved.
