@@ -15,8 +15,15 @@ against 150 um) and writes no layout when the route is 150 um or longer.
 A picture of the core is in ``doc/images/lna_core_layout.png``, written by
 ``make layout-plot``.
 
-``signoff run signoff/lna_core.toml`` finds no DRC error, matches LVS with 16
-devices and 8 ports, and extracts 1015 fF of wiring capacitance.
+``signoff run signoff/lna_core.toml`` of this release finds no DRC error,
+matches LVS with 18 devices and 9 ports, and extracts 1084 fF of wiring
+capacitance in 16202 um². The two devices and the port added since the third
+release are the power-down switches and ENB: Sref, a pfet in its own n-tap
+ring tied to IREF, and Spd beside the mirror, both in the free area between
+the M2 gate resistor and the mirror's VSS rail, so that the M2 gate route is
+unchanged and nothing new lies near G1. ENB is labelled on metal 2 at the top
+edge beside CASB, and IREF moved to metal 3 on the left edge above the M2
+gate bypass.
 
 Latch-up spacing
 ----------------
@@ -48,11 +55,10 @@ Resistance
 ----------
 
 Extraction gives capacitance only. The resistances that matter are estimated
-in ``lna.spice`` from the drawn geometry. Each M1 finger is contacted at one
-end, which gives 4.2 ohm for the 90 fingers. The two metal 1 gate bars are
-0.68 um wide, about 43 um long and fed from their left end, and the top bar
-is joined through a 0.3 um link, which adds about 1.8 ohm, so ``rgate`` is
-6 ohm. The S1 strap drops into a 30 um wide metal 3 lead along most of its
+in ``lna.spice`` from the drawn geometry. The third release contacted each
+M1 finger at one end and carried 6 ohm for the gate. Every finger is now
+contacted at both ends and the gate bars form a ring, 1.9 ohm (see the note
+on the gate resistance of M1). The S1 strap drops into a 30 um wide metal 3 lead along most of its
 length, about 0.15 ohm (``rstrap_s1``).
 
 MIM extraction
