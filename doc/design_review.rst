@@ -486,16 +486,19 @@ more places (S7 to S10). Each finding names the test or run that covers it. Figu
        tens of microseconds, and M2 held more than 2.0 V from drain to source
        at ff_cold.
      - medium
-     - A 10 um nfet clamps X to VSS in power-down, with its gate on ENB.
-     - stress_power_down_v at every corner, ``make study-stress_long_tone``.
+     - A 40 um nfet clamps X to VSS in power-down, with its gate on ENB. M2
+       then leaks with its whole width, 0.96 uA at ff, 1.98 V and 85 C.
+     - stress_power_down_v at every corner. off_current_ua at the fast and
+       hot crossings (``make crossings``).
    * - S9
      - EN comes from the board, so the enable inverter held the whole supply
        plus the bounce of the IP's VSS, and the RF current of Ld through the
        decap's 3.3 ohm left 26 mV of ripple across the rails at ff_cold with
        a -10 dBm input.
      - medium
-     - EN reaches the inverter through 10 kohm and 0.5 pF to VSS, and the
-       decap's damping is 1.3 ohm, which still holds the bond loop's Q near 3.
+     - EN reaches the inverter through 10 kohm and 0.5 pF to VSS, 1 pF holds
+       ENB to VSS, and the decap's damping is 1.3 ohm, which still holds the
+       bond loop's Q near 3.
      - stress_amplifying_v at every corner, the package rows.
    * - S10
      - The third release's 6 ohm estimate of the M1 gate resistance left out
