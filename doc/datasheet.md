@@ -140,7 +140,7 @@ EN low opens Sref, so the reference and its source impedance no longer reach the
 
 In power-down the input looks into the off amplifier, so S11 over the band is -3.1 to -3.0 dB at the four corners (`signoff sim signoff/lna.toml sp --corner CORNER --at enable=0`, extracted layout), which a transmitter sharing the antenna pin sees. The off current is a few nanoamps, set by the leakage of the devices that hold the supply, and binds at ss_hot among the corners. At the fast and hot crossings of process and temperature it rises to 0.48 uA at 1.62 V and 0.96 uA at 1.98 V (`make crossings`, extracted layout), because the tank clamp holds the source of M2 at VSS and the whole width of M2 leaks with the supply across it.
 
-When EN rises, the reference charges the 2.5 pF mirror bypass through Sref and the gate of M1 follows through Rb into Cin and its own gate capacitance. The output stays far below its final level while G1 climbs to threshold, and then settles with the time constant of Rb into Cin and Cgs1, so the wake-up is longest at ss_hot and ss_cold. EN must be driven at all times, from VSS to VDD. A 10 kohm resistor and 0.5 pF to VSS filter it on chip, which adds about 5 ns to the wake-up.
+When EN rises, the reference charges the 2.5 pF mirror bypass through Sref and the gate of M1 follows through Rb into Cin and its own gate capacitance. The output stays far below its final level while G1 climbs to threshold, and then settles with the time constant of Rb into Cin and Cgs1, so the wake-up is longest at ss_hot and ss_cold. EN must be driven at all times, from VSS to VDD. A 10 kohm resistor and 0.5 pF to VSS filter it on chip, a time constant of 5 ns, short against the wake-up.
 
 ## In the package
 
