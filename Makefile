@@ -158,14 +158,17 @@ absolute-max: model
 	    --levels=$(ABSOLUTE_MAX_LEVELS) > build/studies/absolute_max.txt 2>&1; status=$$?; \
 	cat build/studies/absolute_max.txt; exit $$status
 
-# drawn lna_core, from the kit's device generators
-.PHONY: layout layout-plot
-layout:
-	mkdir -p build/layout && rm -f build/layout/lna_core.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lna_core.tcl \
-	    < /dev/null > build/layout/magic.log 2>&1
-	@grep "gate route" build/layout/magic.log
-	@test -s build/layout/lna_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+# drawn leaves, each from its own script on the kit's device generators, with its lef abstract
+LEAVES := lna_core cascode_bias output_match supply_decap
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout layout-plot $(LEAVES:%=layout-%)
+layout: $(LEAVES:%=layout-%)
+	@grep "gate route" build/layout/lna_core.log
+
+$(LEAVES:%=layout-%): layout-%:
+	mkdir -p build/layout && rm -f build/layout/$*.gds build/layout/$*.lef
+	$(MAGIC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
+	@test -s build/layout/$*.gds -a -s build/layout/$*.lef || { tail -20 build/layout/$*.log; exit 1; }
 
 layout-plot: layout
 	$(or $(PYTHON_EXE),python3) layout/plot.py

@@ -13,7 +13,7 @@ rload rfout_pad 0 50
 * the core may be an extracted netlist whose devices are renumbered, so gm and
 * the gate capacitance are read from copies that these sources bias
 bm1_drain m1_drain 0 v=v(xdut.xfront.x)
-bm1_gate m1_gate 0 v=v(xdut.xfront.g1)
+bm1_gate m1_gate 0 v=v(xdut.xfront.xcore.g1)
 bm1_source m1_source 0 v=v(xdut.xfront.s1)
 bbody body 0 v=v(vss)
 

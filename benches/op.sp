@@ -17,7 +17,7 @@ rload rfout_pad 0 50
 * threshold shift with the instance width, so a copy of the whole nf=90
 * device would not take the shift of the extracted fingers at ss and ff
 bm1_drain m1_drain 0 v=v(xdut.xfront.x)
-bm1_gate m1_gate 0 v=v(xdut.xfront.g1)
+bm1_gate m1_gate 0 v=v(xdut.xfront.xcore.g1)
 bm1_source m1_source 0 v=v(xdut.xfront.s1)
 bm2_drain m2_drain 0 v=v(xdut.d2)
 bm2_gate m2_gate 0 v=v(xdut.xfront.casb)

@@ -28,7 +28,7 @@ rgrid grid 0 1k
 set filetype=ascii
 stop when time > 1.205u
 tran 1n 2.6u
-write off.raw v(vdd) v(en) i(vsupply) v(xdut.xfront.x) v(xdut.xfront.casb) v(xdut.xfront.g1) v(xdut.xfront.xcore.mirror) v(iref) v(xdut.d2)
+write off.raw v(vdd) v(en) i(vsupply) v(xdut.xfront.x) v(xdut.xfront.casb) v(xdut.xfront.xcore.g1) v(xdut.xfront.xcore.mirror) v(iref) v(xdut.d2)
 delete all
 resume
 write wake.raw v(rfout_pad) v(source) v(en) v(vdd)

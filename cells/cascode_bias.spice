@@ -24,6 +24,12 @@ xcenb enb vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xsdiv top enb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=4
 + ad=2.9 as=4.35 pd=1.16 ps=11.74
 
+* casb switch, about 150 ohm to vss in power-down
+* turns m2 off with the tank clamp. through the lower divider resistor alone
+* casb drains in 0.45 us while the clamp holds x, and m2 draws several nC
+xscasb casb enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2
++ ad=0.58 as=1.16 pd=0.58 ps=5.16
+
 * divider, casb at about 0.94 vdd, 47 uA at 1.8 V
 xrtop top casb vss sky130_fd_pr__res_high_po_0p69 l=3.4
 xrbot casb vss vss sky130_fd_pr__res_high_po_0p69 l=76

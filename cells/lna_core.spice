@@ -1,4 +1,9 @@
-.subckt lna_core g1 s1 x t d2 casb iref enb vss
+.subckt lna_core in s1 x t d2 casb iref enb vss
+
+* input coupling, 5 pF, bottom plate toward lg
+xcin1 g1 in sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin2 g1 in sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcin3 g1 in sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * input device, 90 fingers of 3.5 um at 4.6 mA (14.6 uA/um), fT of 24 GHz at tt
 * against a peak of 57 GHz near 290 uA/um (ft bench), backed off for noise and power
@@ -51,4 +56,22 @@ xcb2 mirror vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * feed to m1 gate, 20 kohm keeps its noise out of the match
 xrb mirror g1 vss sky130_fd_pr__res_high_po_0p69 l=42
+
+* input switch, g1 to s1, closed in power-down
+* a tone at rfin pulls s1 below vss through ls and the return, so a thin gate
+* at enb would hold more than 2 V. thick oxide, and wide enough to keep g1
+* under m1's threshold with +5 dBm at the pin
+xsg g1 sg_gate s1 vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=200 nf=20
++ ad=45 as=49.5 pd=9 ps=29.9
+
+* 20 kohm into its gate, which otherwise pumps enb with the tone
+xrsg enb sg_gate vss sky130_fd_pr__res_high_po_0p69 l=42
+
+* tank clamp, closed in power-down
+* with m1 and m2 off the tank leaves node x floating and resonant at the
+* carrier, so a tone at rfin swings it and pumps it up, and m2 then holds more
+* than the supply from drain to source
+* 40 um, because 10 um still let x swing 25 mV below vss at ff_cold
+xsx x enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8
++ ad=5.8 as=7.25 pd=2.32 ps=12.9
 .ends lna_core

@@ -8,7 +8,7 @@ xdecap vdd vss supply_decap
 * current from the drain of m2 into the match
 xfront rfin_ip d2 vdd vss rfgnd iref en lna_front
 vdrain d2 d2_match dc 0
-xmatch vdd d2_match rfout_pad vss output_match
+xoutput vdd d2_match rfout_pad vss lna_output
 
 vsource source 0 dc 0 ac 1
 rsource source rfin_pad 50 noisy=0

@@ -7,7 +7,7 @@ xdecap vdd vss supply_decap
 
 xfront rfin_pad d2 vdd vss rfgnd iref en lna_front
 vdrain d2 d2_match dc 0
-xmatch vdd d2_match rfout_pad vss output_match
+xoutput vdd d2_match rfout_pad vss lna_output
 rload rfout_pad 0 50
 
 * tone at 2.44 GHz from 1.6 us, -40 to -5 dBm available in 5 dB steps of 20 ns

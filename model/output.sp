@@ -5,7 +5,7 @@ vsupply supply 0 {vdd}
 ven en_source 0 {vdd}
 xdecap vdd vss supply_decap
 
-xmatch vdd d2 rfout vss output_match
+xoutput vdd d2 rfout vss lna_output
 
 itest 0 d2 dc 0 ac 1
 rsource rfin_pad 0 50

@@ -30,7 +30,7 @@ patch -d "$copy" -p1 --quiet --forward --no-backup-if-mismatch < "studies/$name.
 # the drawn core, for a study on the extracted netlist
 if [ -z "$netlist" ]; then
     mkdir -p "$copy/build/layout" || exit 1
-    cp build/layout/lna_core.gds "$copy/build/layout/" || exit 1
+    cp build/layout/*.gds "$copy/build/layout/" || exit 1
 fi
 
 # the model for the sign-off's model bench, compiled from the copy
