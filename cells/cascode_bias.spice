@@ -1,4 +1,5 @@
 .subckt cascode_bias vdd casb en enb vss
+*.PININFO vdd:B casb:O en:I enb:O vss:B
 
 * enable filter, 10 kohm and 0.5 pF to vss
 * en comes from the board, so without it the inverter's gate carries the bounce

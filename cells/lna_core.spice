@@ -62,7 +62,7 @@ xrb mirror g1 vss sky130_fd_pr__res_high_po_0p69 l=42
 * at enb would hold more than 2 V. thick oxide, and wide enough to keep g1
 * under m1's threshold with +5 dBm at the pin
 xsg g1 sg_gate s1 vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=200 nf=20
-+ ad=45 as=49.5 pd=9 ps=29.9
++ ad=29 as=31.9 pd=5.8 ps=26.38
 
 * 20 kohm into its gate, which otherwise pumps enb with the tone
 xrsg enb sg_gate vss sky130_fd_pr__res_high_po_0p69 l=42

@@ -1,4 +1,5 @@
 .subckt output_match vdd d2 rfout vss
+*.PININFO vdd:B d2:B rfout:O vss:B
 
 * de-q across the coil, about 240 ohm, loads the output for stability
 * it also sets the resistance that cout transforms to 50 ohm, and the swing at

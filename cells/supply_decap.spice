@@ -1,4 +1,5 @@
 .subckt supply_decap vdd vss
+*.PININFO vdd:B vss:B
 
 * 79 pF, 44 units
 * 1.3 ohm in series damps its resonance with the vdd and vss bonds (1.3 nH at

@@ -16,6 +16,14 @@ set rdeq_l 1.65
 set rg2_w 6.6
 set rg2_l 1.65
 set rb_l 42
+set cin_count 3
+set cin_side 29
+set sg_finger_w 10
+set sg_l 0.5
+set sg_fingers 20
+set rsg_l 42
+set sx_finger_w 5
+set sx_fingers 8
 
 # straps that carry the drain current
 set strap_ma 5.0
@@ -75,9 +83,12 @@ proc stack {x0 y0 x1 y1 from to} {
     }
 }
 
-proc pin {name layer x0 y0 x1 y1 side} {
+proc pin {name index layer x0 y0 x1 y1 side class use} {
     box [fmt $x0]um [fmt $y0]um [fmt $x1]um [fmt $y1]um
     label $name $side $layer
+    port make $index
+    port class $class
+    port use $use
 }
 
 # a row of mim units with their bottom plates joined on metal 3, giving the bounds of each
@@ -113,9 +124,12 @@ proc plate_tab {bounds side bar_y width {end centre}} {
 # one finger's source or drain, out on a metal 2 stripe to a strap below or above the row
 # via1 sits only on the half of the finger toward its strap. Neighbouring stripes then never run
 # side by side, which takes about a third off the drain-source coupling of the fingers.
-proc column {x y strap_y half} {
+proc column {x y strap_y half {width ""}} {
     global finger_w
-    set middle [expr {$y + 0.44 + $finger_w / 2.0}]
+    if {$width eq ""} {
+        set width $finger_w
+    }
+    set middle [expr {$y + 0.44 + $width / 2.0}]
     if {$half eq "lower"} {
         set via_y0 [expr {$y + 0.50}]
         set via_y1 [expr {$middle - 0.1}]
@@ -123,7 +137,7 @@ proc column {x y strap_y half} {
         set stripe_y1 [expr {$via_y1 + 0.06}]
     } else {
         set via_y0 [expr {$middle + 0.1}]
-        set via_y1 [expr {$y + 0.38 + $finger_w}]
+        set via_y1 [expr {$y + 0.38 + $width}]
         set stripe_y0 [expr {$via_y0 - 0.06}]
         set stripe_y1 $strap_y
     }
@@ -161,8 +175,12 @@ drc off
 snap internal
 
 # floorplan
+# cin in a band along the bottom edge, and the sg gate resistor in a strip between it and the mirror bypass
 set left_x 3.0
-set cap_y 3.0
+set cin_y 1.5
+set cin_top [expr {$cin_y + $cin_side + 1.86}]
+set rsg_y [expr {$cin_top + 0.3}]
+set cap_y [expr {$rsg_y + 1.6}]
 set left_right [expr {$left_x + max($cb_count * ($cb_side + 1.86 + $cap_gap), $cbyp_count * ($cbyp_side + 1.86 + $cap_gap)) - $cap_gap}]
 set rdeq_x [expr {$left_right + 1.1}]
 set rg2_x [expr {$rdeq_x + $rdeq_w + 1.0}]
@@ -372,12 +390,35 @@ stack [expr {$rb_x + 0.3}] [expr {$rb_y + 0.12}] [expr {$rb_x + 1.9}] [expr {$rb
 rect m1 [expr {$mb_x - 3.0}] [expr {$m1_y - 1.9}] [expr {$mb_x - 2.6}] [expr {$rb_y + 0.64}]
 rect m1 [expr {$mb_x - 3.0}] [expr {$m1_y - 1.9}] [expr {$m1_x - 0.3}] [expr {$m1_y - 1.4}]
 
-# m1 gate down to its port on metal 3
+# input coupling
+# the units are turned so that the bottom plate's metal 4 contact lies along their lower edge, which
+# leaves the top plates free to be joined on metal 4 across the gaps
+set cin_row {}
+set x $left_x
+for {set index 1} {$index <= $cin_count} {incr index} {
+    place sky130_fd_pr__cap_mim_m3_1 cin$index 0 0 w $cin_side l $cin_side
+    select cell cin$index
+    clockwise 90
+    select clear
+    set bounds [move_cell cin$index $x $cin_y]
+    if {$index > 1} {
+        set previous [lindex $cin_row end]
+        rect m3 [lindex $previous 2] $cin_y [lindex $bounds 0] [lindex $bounds 3]
+        rect m4 [expr {[lindex $previous 2] - 1.0}] [expr {$cin_y + 10.0}] [expr {[lindex $bounds 0] + 1.0}] [expr {$cin_y + 20.0}]
+    }
+    lappend cin_row $bounds
+    set x [expr {[lindex $bounds 2] + $cap_gap}]
+}
+
+# m1 gate down to the top plate of the cin unit below it
 set g1_x0 [expr {$mb_x + 0.2}]
 set g1_x1 [expr {$m1_x - 0.36}]
+set g1_y0 [expr {$cin_top + 1.3}]
 stack $g1_x0 [expr {$m1_y - 1.84}] $g1_x1 [expr {$m1_y - 1.0}] m1 m3
 rect m1 [expr {$m1_x - 0.485}] [expr {$m1_y - 1.84}] [expr {$m1_x - 0.185}] [expr {$m1_y - 0.40}]
-rect m3 [expr {$g1_x0 - 0.06}] 0 [expr {$g1_x1 + 0.06}] [expr {$m1_y - 0.94}]
+rect m3 [expr {$g1_x0 - 0.06}] [expr {$g1_y0 - 0.06}] [expr {$g1_x1 + 0.06}] [expr {$m1_y - 0.94}]
+stack $g1_x0 $g1_y0 $g1_x1 [expr {$g1_y0 + 0.8}] m3 m4
+rect m4 [expr {$g1_x0 - 0.06}] [expr {$cin_top - 1.0}] [expr {$g1_x1 + 0.06}] [expr {$g1_y0 + 0.86}]
 
 # cascode gate: bypass, de-q resistor and the 12 ohm feed
 set cbyp_y [expr {$mirror_y1 + 2.2}]
@@ -460,6 +501,101 @@ rect m3 $drop_x0 $mirror_y0 $drop_x1 [expr {$sref_y + 4.84}]
 rect m3 [expr {$sref_x + 0.85}] [expr {$sref_y + 4.44}] $drop_x1 [expr {$sref_y + 4.84}]
 rect m3 [expr {$spd_x - 0.18}] [expr {$spd_y + 0.44}] $drop_x1 [expr {$spd_y + 0.84}]
 
+# input switch under the s1 strap, sources up to the strap and drains down to the g1 lead
+# drains take the inner stripes, which have the least junction at g1
+set sg_pitch 0.79
+set sg_x [expr {$m1_x + 0.4}]
+set sg_y [expr {$s1_y0 - 13.3}]
+set sg_middle [expr {$sg_y + 0.965 + $sg_finger_w / 2.0}]
+set sg_drain_y0 [expr {$sg_y - 1.3}]
+set sg_drain_y1 [expr {$sg_y - 0.5}]
+place sky130_fd_pr__nfet_g5v0d10v5 sg $sg_x $sg_y w $sg_finger_w l $sg_l nf $sg_fingers guard 1
+for {set index 0} {$index <= $sg_fingers} {incr index} {
+    set x [expr {$sg_x + 0.54 + $sg_pitch * $index}]
+    if {$index % 2 == 0} {
+        set via_y0 [expr {$sg_middle + 0.1}]
+        set via_y1 [expr {$sg_y + 10.85}]
+        rect m2 $x [expr {$via_y0 - 0.06}] [expr {$x + 0.26}] [expr {$s1_y0 + 0.5}]
+    } else {
+        set via_y0 [expr {$sg_y + 1.1}]
+        set via_y1 [expr {$sg_middle - 0.1}]
+        rect m2 $x $sg_drain_y0 [expr {$x + 0.26}] [expr {$via_y1 + 0.06}]
+    }
+    rect m1 $x [expr {$via_y0 - 0.06}] [expr {$x + 0.26}] [expr {$via_y1 + 0.06}]
+    rect via1 $x $via_y0 [expr {$x + 0.26}] $via_y1
+}
+set sg_drain_x1 [expr {$sg_x + 0.80 + $sg_pitch * ($sg_fingers - 1)}]
+rect m2 [expr {$g1_x0 - 0.06}] $sg_drain_y0 $sg_drain_x1 $sg_drain_y1
+stack $g1_x0 [expr {$sg_drain_y0 + 0.06}] $g1_x1 [expr {$sg_drain_y1 - 0.06}] m2 m3
+
+# sg guard ring down to the substrate ring
+set sg_tie_x [expr {$sg_x + 16.9}]
+stack $sg_tie_x [expr {$sg_y - 0.085}] [expr {$sg_tie_x + 0.17}] [expr {$sg_y + 0.085}] li m1
+rect m1 [expr {$sg_tie_x - 0.06}] 1.0 [expr {$sg_tie_x + 0.23}] [expr {$sg_y + 0.145}]
+
+# sg gate resistor, enb at its left end
+set rsg_bounds [place sky130_fd_pr__res_high_po_0p69 rsg 0 0 l $rsg_l guard 0]
+select cell rsg
+clockwise 90
+select clear
+set rsg_x [expr {$enb_x0 - 0.4}]
+set rsg_x1 [expr {$rsg_x + [lindex $rsg_bounds 3] - [lindex $rsg_bounds 1]}]
+move_cell rsg $rsg_x $rsg_y
+stack $enb_x0 [expr {$rsg_y + 0.4}] $enb_x1 [expr {$rsg_y + 0.87}] m1 m2
+rect m2 [expr {$enb_x0 - 0.06}] [expr {$rsg_y + 0.34}] [expr {$enb_x1 + 0.06}] [expr {$sref_y + 0.77}]
+
+# sg gate pads out to the far end of its resistor
+set sg_gate_y0 [expr {$sg_y + 0.575}]
+set sg_gate_y1 [expr {$sg_y + 0.805}]
+rect m1 [expr {$sg_x + 0.835}] $sg_gate_y0 $rsg_x1 $sg_gate_y1
+rect m1 [expr {$rsg_x1 - 0.4}] [expr {$rsg_y + 0.34}] $rsg_x1 $sg_gate_y1
+
+# tank clamp above the right end of m2, drains down to an x riser past the end of the row
+set sx_riser_x0 [expr {$m1_right + 0.5}]
+set sx_riser_x1 [expr {$sx_riser_x0 + 0.8}]
+set sx_x [expr {$sx_riser_x0 - 1.0 - $pitch * $sx_fingers - 0.29}]
+set sx_y [expr {$d2_y1 + 1.5}]
+set sx_bar_y0 [expr {$d2_y1 + 0.35}]
+set sx_bar_y1 [expr {$d2_y1 + 0.95}]
+set sx_top [expr {$sx_y + $sx_finger_w + 1.28}]
+set sx_tap_y0 [expr {$sx_top + 0.4}]
+set sx_tap_y1 [expr {$sx_tap_y0 + 0.7}]
+place sky130_fd_pr__nfet_01v8 sx $sx_x $sx_y w $sx_finger_w l $finger_l nf $sx_fingers guard 0
+for {set index 0} {$index <= $sx_fingers} {incr index} {
+    set x [expr {$sx_x + $pitch * $index}]
+    if {$index % 2 == 0} {
+        column $x $sx_y $sx_tap_y1 upper $sx_finger_w
+    } else {
+        column $x $sx_y $sx_bar_y0 lower $sx_finger_w
+    }
+}
+rect m2 [expr {$sx_x + $pitch + 0.015}] $sx_bar_y0 $sx_riser_x1 $sx_bar_y1
+rect m2 $sx_riser_x0 $x_bar_y0 $sx_riser_x1 $sx_bar_y1
+
+# sx gate bars, joined at the left end
+set sx_link_x0 [expr {$sx_x - 0.485}]
+set sx_link_x1 [expr {$sx_x - 0.185}]
+rect m1 $sx_link_x0 [expr {$sx_y - 0.40}] [lindex [pad $sx_x $sx_y [expr {$sx_fingers - 2}]] 2] [expr {$sx_y + 0.28}]
+rect m1 $sx_link_x0 [expr {$sx_y + $sx_finger_w + 0.60}] [lindex [pad $sx_x $sx_y [expr {$sx_fingers - 1}]] 2] $sx_top
+rect m1 $sx_link_x0 [expr {$sx_y - 0.40}] $sx_link_x1 $sx_top
+
+# sx sources on a tap strip, which also holds its body within the latch-up distance
+set sx_right [expr {$sx_x + $pitch * $sx_fingers + 0.29}]
+rect psd $sx_x $sx_tap_y0 $sx_right $sx_tap_y1
+rect locali $sx_x [expr {$sx_tap_y0 + 0.09}] $sx_right [expr {$sx_tap_y1 - 0.09}]
+rect psc [expr {$sx_x + 0.12}] [expr {$sx_tap_y0 + 0.17}] [expr {$sx_right - 0.12}] [expr {$sx_tap_y1 - 0.17}]
+stack [expr {$sx_x + 1.0}] [expr {$sx_tap_y0 + 0.17}] [expr {$sx_right - 0.2}] [expr {$sx_tap_y1 - 0.17}] li m2
+rect m2 [expr {$sx_x + 0.015}] $sx_tap_y0 [expr {$sx_right - 0.015}] $sx_tap_y1
+rect m2 [expr {$sx_x + 2.0}] $sx_tap_y0 [expr {$sx_x + 3.0}] [expr {$height - 0.29}]
+stack [expr {$sx_x + 2.1}] [expr {$height - 0.85}] [expr {$sx_x + 2.9}] [expr {$height - 0.35}] m1 m2
+
+# enb along the top to the sx gate
+set enb_top_y0 [expr {$height - 2.6}]
+set enb_top_y1 [expr {$height - 2.3}]
+stack $enb_x0 [expr {$enb_top_y0 + 0.02}] $enb_x1 [expr {$enb_top_y1 - 0.02}] m1 m2
+rect m1 [expr {$enb_x0 - 0.06}] $enb_top_y0 $sx_link_x1 $enb_top_y1
+rect m1 $sx_link_x0 [expr {$sx_top - 0.1}] $sx_link_x1 $enb_top_y1
+
 # drawn length of the route from the bypass to the farthest m2 finger
 set gate_route [expr {$rdeq_centre - [lindex $tab_centres 0]}]
 set gate_route [expr {$gate_route + ($rg2_y + 1.0) - ($bypass_y0 + $bypass_y1) / 2.0}]
@@ -504,24 +640,25 @@ foreach {x0 y0 x1 y1} [list 0 0 $width $ring_w 0 [expr {$height - $ring_w}] $wid
     rect m1 [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
 }
 
-# bottom plates down to the ring
-set cb_x1 [lindex $cb_row end 2]
-rect m3 $left_x 0.29 $cb_x1 $cap_y
-stack [expr {$left_x + 0.5}] 0.35 [expr {$cb_x1 - 0.5}] 0.85 m1 m3
+# bottom plates out to the ring
+set cb_y1 [lindex $cb_row 0 3]
+rect m3 0.29 $cap_y $left_x $cb_y1
+stack 0.35 [expr {$cap_y + 0.5}] 0.85 [expr {$cb_y1 - 0.5}] m1 m3
 set cbyp_y1 [lindex $cbyp_row 0 3]
 rect m3 0.29 $cbyp_y $left_x $cbyp_y1
 stack 0.35 [expr {$cbyp_y + 0.5}] 0.85 [expr {$cbyp_y1 - 0.5}] m1 m3
 set cr_x1 [lindex $cr_bottom end 2]
-rect m3 $tank_x 0.29 $cr_x1 $cap_y
-stack [expr {$tank_x + 0.5}] 0.35 [expr {$cr_x1 - 0.5}] 0.85 m1 m3
+set cr_y1 [lindex $cr_bottom 0 3]
+rect m3 $cr_x1 $cap_y [expr {$width - 0.29}] $cr_y1
+stack [expr {$width - 0.85}] [expr {$cap_y + 0.5}] [expr {$width - 0.35}] [expr {$cr_y1 - 0.5}] m1 m3
 set cr_top_x1 [lindex $cr_top end 2]
 set cr_top_y1 [lindex $cr_top 0 3]
 rect m3 $tank_x $cr_top_y1 $cr_top_x1 [expr {$height - 0.29}]
 stack [expr {$tank_x + 0.5}] [expr {$height - 0.85}] [expr {$cr_top_x1 - 0.5}] [expr {$height - 0.35}] m1 m3
 
 # s1 and d2 leads on metal 3, since a wide metal 2 lead would bring the finger stripes under the wide-metal spacing
-set s1_x0 [expr {$m1_x + 8.0}]
-set s1_x1 [expr {$m1_x + 38.0}]
+set s1_x0 [expr {$m1_x + 18.0}]
+set s1_x1 [expr {$m1_x + 43.9}]
 rect m3 $s1_x0 0 $s1_x1 $s1_y1
 stack [expr {$s1_x0 + 0.1}] [expr {$s1_y0 + 0.2}] [expr {$s1_x1 - 0.1}] [expr {$s1_y1 - 0.2}] m2 m3
 set d2_x0 [expr {$m2_x + 12.0}]
@@ -530,16 +667,19 @@ rect m3 $d2_x0 $d2_y0 $d2_x1 $height
 stack [expr {$d2_x0 + 0.1}] [expr {$d2_y0 + 0.2}] [expr {$d2_x1 - 0.1}] [expr {$d2_y1 - 0.2}] m2 m3
 
 # ports, in the schematic's order, each on the edge toward what it meets
-pin G1 metal3 [expr {$g1_x0 - 0.06}] 0 [expr {$g1_x1 + 0.06}] 0.3 s
-pin S1 metal3 $s1_x0 0 $s1_x1 0.3 s
-pin X metal2 [expr {$width - 0.3}] $x_bar_y0 $width $x_bar_y1 e
-pin T metal4 [expr {$width - 0.3}] $t_y0 $width $t_y1 e
-pin D2 metal3 $d2_x0 [expr {$height - 0.3}] $d2_x1 $height n
-pin CASB metal2 [expr {$rdeq_x + 0.44}] [expr {$height - 0.3}] [expr {$rdeq_x + $rdeq_w - 0.44}] $height n
-pin IREF metal3 0 $iref_y0 0.3 $iref_y1 w
-pin ENB metal2 $enb_x0 [expr {$height - 0.3}] $enb_x1 $height n
-pin VSS metal1 0.2 [expr {$cap_y + 2.0}] 1.0 [expr {$cap_y + 6.0}] w
+set in_centre [expr {([lindex $cin_row 1 0] + [lindex $cin_row 1 2]) / 2.0}]
+rect m3 [expr {$in_centre - 3.0}] 0 [expr {$in_centre + 3.0}] [expr {$cin_y + 0.5}]
+pin IN 1 metal3 [expr {$in_centre - 3.0}] 0 [expr {$in_centre + 3.0}] 0.3 s input signal
+pin S1 2 metal3 $s1_x0 0 $s1_x1 0.3 s inout signal
+pin X 3 metal2 [expr {$width - 0.3}] $x_bar_y0 $width $x_bar_y1 e inout signal
+pin T 4 metal4 [expr {$width - 0.3}] $t_y0 $width $t_y1 e inout signal
+pin D2 5 metal3 $d2_x0 [expr {$height - 0.3}] $d2_x1 $height n output signal
+pin CASB 6 metal2 [expr {$rdeq_x + 0.44}] [expr {$height - 0.3}] [expr {$rdeq_x + $rdeq_w - 0.44}] $height n input signal
+pin IREF 7 metal3 0 $iref_y0 0.3 $iref_y1 w input signal
+pin ENB 8 metal2 $enb_x0 [expr {$height - 0.3}] $enb_x1 $height n input signal
+pin VSS 9 metal1 0.2 [expr {$cap_y + 2.0}] 1.0 [expr {$cap_y + 6.0}] w inout ground
 
 select top cell
 gds write build/layout/lna_core.gds
+lef write build/layout/lna_core.lef -hide
 quit -noprompt
