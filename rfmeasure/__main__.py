@@ -103,6 +103,13 @@ def device(text):
         raise argparse.ArgumentTypeError(str(error)) from None
 
 
+def vector_pair(text):
+    vectors = text.split(",")
+    if len(vectors) != 2 or not all(vectors):
+        raise argparse.ArgumentTypeError(f"not two vectors with a comma between them: {text!r}")
+    return tuple(vectors)
+
+
 def measure_wake(folder, options):
     from rfmeasure import wake
 
@@ -134,9 +141,47 @@ def measure_stress(folder, options):
     from rfmeasure import stress
 
     start, stop = options.window
-    return stress.measure_stress(
-        raw.read(folder / "stress.raw"), start, stop, options.device, options.max_step, options.settled_mv * 1e-3
+    thin, thick = list(options.device), list(options.thick_device)
+    if options.devices:
+        listed_thin, listed_thick = stress.read_devices(options.devices)
+        thin += listed_thin
+        thick += listed_thick
+    plot = raw.read(folder / options.raw)
+    figures = stress.measure_stress(
+        plot,
+        start,
+        stop,
+        thin,
+        options.max_step,
+        options.settled_mv * 1e-3,
+        thick,
+        options.settle_window,
+        options.settle_above,
     )
+    if options.input_impedance:
+        pad, source = options.input_impedance
+        figures.update(stress.input_impedance(plot, start, stop, pad, source, options.source_ohms, options.frequency))
+    return figures
+
+
+def measure_entry(folder, options):
+    from rfmeasure import entry, stress
+
+    plot = raw.read(folder / "entry.raw")
+    figures = entry.measure_entry(
+        plot,
+        options.amplifying,
+        options.fall,
+        options.off_stop,
+        options.reference_ns * 1e-9,
+        options.current_tolerance_ua * 1e-6,
+    )
+    thin, thick = stress.read_devices(options.devices)
+    windows = [("entry", *options.entry_window, tuple(options.entry_settle))]
+    if options.wake_window:
+        windows.append(("wake", *options.wake_window, None))
+    figures.update(entry.measure_edges(plot, windows, thin, thick, options.max_step, options.settled_mv * 1e-3))
+    return figures
 
 
 def measure_two_tone(folder, options):
@@ -224,13 +269,61 @@ def build_parser():
         "--device",
         type=device,
         action="append",
-        required=True,
-        metavar="NAME:DRAIN,GATE,SOURCE",
-        help="device and the vectors of its terminals",
+        default=[],
+        metavar="NAME:DRAIN,GATE,SOURCE,BODY",
+        help="thin-oxide device and the vectors of its terminals, judged in stress_max_v",
     )
+    stress.add_argument(
+        "--thick-device",
+        type=device,
+        action="append",
+        default=[],
+        metavar="NAME:DRAIN,GATE,SOURCE,BODY",
+        help="thick-oxide device, judged apart in thick_stress_max_v",
+    )
+    stress.add_argument("--devices", help="file of NAME thin|thick DRAIN GATE SOURCE BODY lines")
+    stress.add_argument(
+        "--settle-window",
+        type=finite,
+        nargs=2,
+        metavar=("START", "STOP"),
+        help="span inside the window whose halves must agree (default: the window)",
+    )
+    stress.add_argument(
+        "--input-impedance",
+        type=vector_pair,
+        metavar="PAD,SOURCE",
+        help="print the large-signal impedance at PAD, fed from SOURCE through --source-ohms",
+    )
+    stress.add_argument("--source-ohms", type=positive, default=50.0)
+    stress.add_argument("--frequency", type=positive, default=2.44e9)
+    stress.add_argument(
+        "--settle-above", type=finite, default=0.0, help="peaks below this in both halves may still move (V)"
+    )
+    stress.add_argument("--raw", default="stress.raw", help="rawfile in the run folder (default: stress.raw)")
     stress.add_argument("--max-step", type=positive, default=5e-12)
     stress.add_argument("--settled-mv", type=positive, default=10.0, help="largest change of a peak between halves")
     stress.set_defaults(measure=measure_stress)
+
+    entry = kinds.add_parser("entry", parents=[common], help="power-down entry charge and edge stress from entry.raw")
+    entry.add_argument("--amplifying", type=finite, nargs=2, metavar=("START", "STOP"), required=True)
+    entry.add_argument("--fall", type=finite, required=True, help="time at which EN falls")
+    entry.add_argument("--off-stop", type=finite, required=True, help="end of the off-current reading")
+    entry.add_argument("--reference-ns", type=positive, default=100.0, help="amplifying time whose charge is the budget")
+    entry.add_argument("--current-tolerance-ua", type=positive, default=0.01, help="largest change of the off current")
+    entry.add_argument("--devices", required=True, help="file of NAME thin|thick DRAIN GATE SOURCE BODY lines")
+    entry.add_argument("--entry-window", type=finite, nargs=2, metavar=("START", "STOP"), required=True)
+    entry.add_argument(
+        "--entry-settle", type=finite, nargs=2, metavar=("START", "STOP"), required=True,
+        help="span at the end of the entry window whose halves must agree",
+    )
+    entry.add_argument(
+        "--wake-window", type=finite, nargs=2, metavar=("START", "STOP"),
+        help="window after EN rises, read with no settling check because the gain is still returning",
+    )
+    entry.add_argument("--max-step", type=positive, default=5e-12)
+    entry.add_argument("--settled-mv", type=positive, default=10.0, help="largest change of a peak between halves")
+    entry.set_defaults(measure=measure_entry)
 
     two_tone = kinds.add_parser("two-tone", parents=[common], help="IIP3 from two_tone.raw")
     two_tone.add_argument("--window", type=finite, nargs=2, metavar=("START", "STOP"), required=True)

@@ -50,6 +50,10 @@ def measure(wide_plot, band_plot, input_port, output_port):
     high = covering(wide.f, SPLIT, WIDE_STOP, wide_plot.path)
     k, delta = stability(wide, wide_plot.path)
 
+    # input impedance at the pad, for the transmit match in power-down
+    reflection = band.s[center, 0, 0]
+    impedance = band.z0[center, 0] * (1 + reflection) / (1 - reflection)
+
     return {
         "s21_db": float(band.s_db[center, 1, 0]),
         "s11_band_db": float(band.s_db[in_band, 0, 0].max()),
@@ -58,4 +62,6 @@ def measure(wide_plot, band_plot, input_port, output_port):
         "delta_max": float(delta[low].max()),
         "k_min_60ghz": float(k[high].min()),
         "delta_max_60ghz": float(delta[high].max()),
+        "z_in_real_ohm": float(impedance.real),
+        "z_in_imag_ohm": float(impedance.imag),
     }

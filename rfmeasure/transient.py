@@ -100,6 +100,17 @@ def fit_tone(time, values, start, stop, frequency):
     return amplitude, residual_rms
 
 
+def fit_phasor(time, values, start, stop, frequency):
+    """Complex amplitude of values at frequency over the window, as a*cos(wt) - b*sin(wt) = Re((a + jb)e^jwt)."""
+    selected = (time >= start) & (time <= stop)
+    if np.count_nonzero(selected) < 8:
+        raise MeasureError(f"fewer than 8 time points from {start:g} to {stop:g} s")
+    phase = 2 * np.pi * frequency * time[selected]
+    design = np.column_stack((np.ones_like(phase), np.cos(phase), -np.sin(phase)))
+    coefficients = np.linalg.lstsq(design, values[selected], rcond=None)[0]
+    return complex(coefficients[1], coefficients[2])
+
+
 def measure_tran(plot, idle, tone, frequency, max_step, output_name="v(rfout)"):
     time = time_axis(plot)
     output = plot.real_vector(output_name)

@@ -68,6 +68,10 @@ def test_series_rlc_against_closed_form(ngspice, rfmeasure, tmp_path):
     assert figures["k_min_60ghz"] == pytest.approx(k[high].min(), rel=1e-5)
     assert figures["delta_max_60ghz"] == pytest.approx(delta[high].max(), rel=1e-5)
 
+    # 10 ohm in series with the 50 ohm port at resonance
+    assert figures["z_in_real_ohm"] == pytest.approx(60, abs=1e-6)
+    assert figures["z_in_imag_ohm"] == pytest.approx(0, abs=1e-6)
+
 
 def feedback_amplifier(frequency):
     omega = 2 * np.pi * frequency
@@ -105,7 +109,8 @@ def test_ngspice_amplifier_ports_in_both_orders(amplifier_runs, rfmeasure):
     wrong_way = rfmeasure("sp", swapped).figures
 
     assert straight.keys() == crossed.keys() == {
-        "s21_db", "s11_band_db", "s22_band_db", "k_min", "delta_max", "k_min_60ghz", "delta_max_60ghz"
+        "s21_db", "s11_band_db", "s22_band_db", "k_min", "delta_max", "k_min_60ghz", "delta_max_60ghz",
+        "z_in_real_ohm", "z_in_imag_ohm",
     }
     for name, value in straight.items():
         assert crossed[name] == pytest.approx(value, rel=1e-5), name
@@ -170,6 +175,8 @@ def expected_figures(wide, band):
         "delta_max": delta[low].max(),
         "k_min_60ghz": k[high].min(),
         "delta_max_60ghz": delta[high].max(),
+        "z_in_real_ohm": (50 * (1 + band["11"][center]) / (1 - band["11"][center])).real,
+        "z_in_imag_ohm": (50 * (1 + band["11"][center]) / (1 - band["11"][center])).imag,
     }
     ends = {
         "s11_band_db": decibels(band["11"][in_band][[0, -1]]),
@@ -216,7 +223,7 @@ def synthetic_run(raw_file, tmp_path):
 
 def test_synthetic_run_passes(synthetic_run, rfmeasure):
     figures = rfmeasure("sp", synthetic_run()).figures
-    assert len(figures) == 7
+    assert len(figures) == 9
 
 
 def band_with_centre(centre):
