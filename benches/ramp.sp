@@ -2,7 +2,7 @@ cacao-tank device voltages during the supply ramp, en tied to the supply
 .include ../cells/lna.spice
 .include environment.spice
 
-.param rise_time=20n
+.param rise_time=50n
 
 * linear ramp from 10 ns, en and the reference following the supply
 vsupply supply 0 pwl(0 0 10n 0 {10n + rise_time} {vdd})

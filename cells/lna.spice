@@ -4,11 +4,14 @@
 .include output_match.spice
 .include supply_decap.spice
 
+* input match, centred on the extracted core
+.param lg=7n ls=0.45n
+
 .subckt lna_front rfin d2 vdd vss rfgnd iref en
 
 * input match
-xlg rfin lg_out coil l=8n
-xls s1_lead rfgnd coil l=0.55n
+xlg rfin lg_out coil l={lg}
+xls s1_lead rfgnd coil l={ls}
 
 * m1 gate resistance from the drawn core, not extracted
 * fingers contacted at both ends, (re/2 + rsh*wf/(12*l))/nf = (58 + 94)/90 = 1.69 ohm

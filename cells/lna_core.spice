@@ -61,8 +61,8 @@ xrb mirror g1 vss sky130_fd_pr__res_high_po_0p69 l=42
 * a tone at rfin pulls s1 below vss through ls and the return, so a thin gate
 * at enb would hold more than 2 V. thick oxide, and wide enough to keep g1
 * under m1's threshold with +5 dBm at the pin
-xsg g1 sg_gate s1 vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=200 nf=20
-+ ad=29 as=31.9 pd=5.8 ps=26.38
+xsg g1 sg_gate s1 vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=140 nf=14
++ ad=20.3 as=23.2 pd=4.06 ps=24.64
 
 * 20 kohm into its gate, which otherwise pumps enb with the tone
 xrsg enb sg_gate vss sky130_fd_pr__res_high_po_0p69 l=42

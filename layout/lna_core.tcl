@@ -20,7 +20,7 @@ set cin_count 3
 set cin_side 29
 set sg_finger_w 10
 set sg_l 0.5
-set sg_fingers 20
+set sg_fingers 14
 set rsg_l 42
 set sx_finger_w 5
 set sx_fingers 8
@@ -529,7 +529,7 @@ rect m2 [expr {$g1_x0 - 0.06}] $sg_drain_y0 $sg_drain_x1 $sg_drain_y1
 stack $g1_x0 [expr {$sg_drain_y0 + 0.06}] $g1_x1 [expr {$sg_drain_y1 - 0.06}] m2 m3
 
 # sg guard ring down to the substrate ring
-set sg_tie_x [expr {$sg_x + 16.9}]
+set sg_tie_x [expr {$sg_x + 1.1 + $sg_pitch * $sg_fingers}]
 stack $sg_tie_x [expr {$sg_y - 0.085}] [expr {$sg_tie_x + 0.17}] [expr {$sg_y + 0.085}] li m1
 rect m1 [expr {$sg_tie_x - 0.06}] 1.0 [expr {$sg_tie_x + 0.23}] [expr {$sg_y + 0.145}]
 
