@@ -174,7 +174,9 @@ layout-plot: layout
 	$(or $(PYTHON_EXE),python3) layout/plot.py
 
 # model cards of lna.va at each sign-off corner, one model bench run a corner
-# the extracted core by default, NETLIST=--schematic for the schematic
+# the extracted leaves by default, NETLIST=--schematic for the schematic
+# signoff sim exits 1 when any row of the bench misses, a listed one too, so a
+# card is written from every run and only a run that left no parameters fails
 NETLIST ?=
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold
 .PHONY: model-cards
@@ -183,9 +185,9 @@ model-cards: model $(if $(NETLIST),,layout)
 	@status=0; for corner in $(MODEL_CORNERS); do \
 	    rm -f build/model/cards/$$corner.spice; \
 	    command="signoff sim signoff/lna.toml model --corner $$corner -j 1 $(NETLIST)"; \
-	    { $$command && \
-	      $(PYTHON) -m rfmeasure.card --dir build/signoff/lna.sim.model/spec/model/$$corner \
-	          --corner $$corner --command "$$command" --out build/model/cards/$$corner.spice; } || status=1; \
+	    $$command; \
+	    $(PYTHON) -m rfmeasure.card --dir build/signoff/lna.sim.model/spec/model/$$corner \
+	        --corner $$corner --command "$$command" --out build/model/cards/$$corner.spice || status=1; \
 	done; exit $$status
 
 # two-port data of the lna at each sign-off corner, for board simulation

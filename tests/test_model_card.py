@@ -1,7 +1,9 @@
 import math
+import os
 import re
 import shutil
 import subprocess
+import sys
 
 import pytest
 from conftest import NGSPICE_ERROR, ROOT
@@ -122,3 +124,52 @@ def test_card_command_fails_on_a_missing_run(tmp_path, capsys):
     assert card.main(arguments) == 1
     assert capsys.readouterr().err.startswith("error:")
     assert not (tmp_path / "x").exists()
+
+
+FAKE_SIGNOFF = """#!/bin/sh
+# stands in for signoff sim of the model bench: writes the corner's run folder,
+# or none at the corner named in $NO_RUN, and exits 1 as for a missed row
+corner=$5
+folder=build/signoff/lna.sim.model/spec/model/$corner
+rm -rf build/signoff/lna.sim.model
+[ "$corner" = "$NO_RUN" ] && exit 1
+mkdir -p "$folder"
+cp "$RUNS/$corner/parameters.txt" "$RUNS/$corner/model.spice" "$RUNS/$corner/cells.spice" "$folder/"
+echo "row model_compression_error_db, missed"
+exit 1
+"""
+
+
+@pytest.mark.parametrize("missing", ["", "ss_cold"], ids=["every corner", "one corner without a run"])
+def test_model_cards_target_writes_every_corner(tmp_path, missing):
+    root = tmp_path / "project"
+    root.mkdir()
+    shutil.copy(ROOT / "Makefile", root / "Makefile")
+    corners = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+    for index, corner in enumerate(corners):
+        write_run(tmp_path / "runs" / corner, {**PARAMETERS, "g1": 0.03 + 0.001 * index}, corner)
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    (bin_folder / "signoff").write_text(FAKE_SIGNOFF)
+    (bin_folder / "signoff").chmod(0o755)
+    environment = {
+        **os.environ,
+        "PATH": f"{bin_folder}:{os.environ['PATH']}",
+        "RUNS": str(tmp_path / "runs"),
+        "NO_RUN": missing,
+    }
+
+    # model is taken as built, since the cards need no compiled model
+    process = subprocess.run(
+        ["make", "-s", "-o", "model", "model-cards", "NETLIST=--schematic", f"PYTHON={sys.executable}"],
+        cwd=root, env=environment, capture_output=True, text=True, timeout=120,
+    )
+    written = sorted(path.stem for path in (root / "build" / "model" / "cards").glob("*.spice"))
+    assert written == sorted(corner for corner in corners if corner != missing), process.stdout + process.stderr
+    assert (process.returncode != 0) == bool(missing), process.stdout + process.stderr
+    for index, corner in enumerate(corners):
+        if corner != missing:
+            text = (root / "build" / "model" / "cards" / f"{corner}.spice").read_text()
+            assert f"at corner {corner}" in text.splitlines()[0]
+            # each card holds its own corner's fit
+            assert f"+ g1={0.03 + 0.001 * index:.9g}" in text.splitlines()
