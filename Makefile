@@ -35,7 +35,8 @@ STUDIES := study-no_gate_bypass study-first_gate_loop study-first_input_match \
 	study-release3_output study-one_end_gate \
 	study-model_step_10ps study-model_step_2p5ps study-model_step_1p25ps \
 	$(TWO_TONE_STUDIES) study-two_tone_levels study-two_tone_reltol_levels \
-	study-wake_half_step study-stress_half_step study-stress_long_tone
+	study-wake_half_step study-stress_half_step study-stress_long_tone \
+	study-no_input_switch study-input_switch_200um study-release4_input_match study-no_casb_switch
 BONDS := --at vdd_bond=0,1n --at vss_bond=0.1n,0.3n
 .PHONY: studies $(STUDIES)
 
@@ -80,6 +81,23 @@ study-one_end_gate: layout
 	sh studies/study.sh --extracted one_end_gate noise tt,ss_hot,ss_cold,ff_cold nf_band_db
 
 MODEL_STEP_FIGURES := compression_at_minus_10_dbm_db,p1db_dbm,iip3_cubic_dbm,iip3_dbm
+
+# s21 and noise figure without sg, with it at 200 um, and before the match was recentred
+INPUT_SWITCH_CORNERS := tt,ss_hot,ss_cold,ff_cold
+study-no_input_switch: layout
+	sh studies/study.sh --layout no_input_switch sp $(INPUT_SWITCH_CORNERS) s21_db,s11_band_db
+	sh studies/study.sh --layout no_input_switch noise $(INPUT_SWITCH_CORNERS) nf_band_db
+
+study-input_switch_200um: layout
+	sh studies/study.sh --layout input_switch_200um sp $(INPUT_SWITCH_CORNERS) s21_db,s11_band_db
+	sh studies/study.sh --layout input_switch_200um noise $(INPUT_SWITCH_CORNERS) nf_band_db
+
+study-release4_input_match: layout
+	sh studies/study.sh --extracted release4_input_match sp $(INPUT_SWITCH_CORNERS) s21_db,s11_band_db
+	sh studies/study.sh --extracted release4_input_match noise $(INPUT_SWITCH_CORNERS) nf_band_db
+
+study-no_casb_switch:
+	sh studies/study.sh no_casb_switch entry tt,ff_cold entry_charge_ratio,entry_charge_nc --at quiet=1
 
 study-model_step_10ps:
 	sh studies/study.sh model_step_10ps model tt,ff_cold $(MODEL_STEP_FIGURES)
@@ -141,22 +159,26 @@ crossings: layout model
 	done; \
 	cat build/studies/crossings.log; exit $$status
 
-# input level at which a device first reaches 2.0 V, amplifying and in
-# power-down, once outside CI; signoff sim exits 1 for the rows that the
-# larger tones miss, so the summary checks that every run printed its figure
+# input level at which a device first reaches its limit, amplifying and in
+# power-down, on the extracted leaves, once outside CI; signoff sim exits 1 for
+# the rows that the larger tones miss, so the summary checks that every run
+# printed its figure. thin-oxide devices are held to 2.0 V and sg to 5.0 V
 ABSOLUTE_MAX_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
-ABSOLUTE_MAX_LEVELS ?= $(shell seq -s, -30 2 10)
-ABSOLUTE_MAX_NETLIST ?= --schematic
+ABSOLUTE_MAX_LEVELS ?= $(shell seq -s, -16 2 10)
+ABSOLUTE_MAX_NETLIST ?=
 .PHONY: absolute-max
-absolute-max: model
+absolute-max: model $(if $(ABSOLUTE_MAX_NETLIST),,layout)
 	mkdir -p build/studies
 	@for corner in $$(echo $(ABSOLUTE_MAX_CORNERS) | tr , ' '); do \
-	    signoff sim signoff/lna.toml stress --corner $$corner $(ABSOLUTE_MAX_NETLIST) -j 2 \
+	    signoff sim signoff/lna.toml stress --corner $$corner $(ABSOLUTE_MAX_NETLIST) -j 4 \
 	        --at enable=1,0 --at tone_dbm=$(ABSOLUTE_MAX_LEVELS) --out build/studies/absolute_max.$$corner; \
 	done > build/studies/absolute_max.log 2>&1; \
-	$(PYTHON) -m rfmeasure.absolute_max build/studies/absolute_max.log --corners $(ABSOLUTE_MAX_CORNERS) \
-	    --levels=$(ABSOLUTE_MAX_LEVELS) > build/studies/absolute_max.txt 2>&1; status=$$?; \
-	cat build/studies/absolute_max.txt; exit $$status
+	{ $(PYTHON) -m rfmeasure.absolute_max build/studies/absolute_max.log --corners $(ABSOLUTE_MAX_CORNERS) \
+	      --levels=$(ABSOLUTE_MAX_LEVELS) && \
+	  echo "input switch sg, 5.0 V:" && \
+	  $(PYTHON) -m rfmeasure.absolute_max build/studies/absolute_max.log --corners $(ABSOLUTE_MAX_CORNERS) \
+	      --levels=$(ABSOLUTE_MAX_LEVELS) --figure thick_stress_max_v --limit 5.0; } > build/studies/absolute_max.txt 2>&1; \
+	status=$$?; cat build/studies/absolute_max.txt; exit $$status
 
 # drawn leaves, each from its own script on the kit's device generators, with its lef abstract
 LEAVES := lna_core cascode_bias output_match supply_decap

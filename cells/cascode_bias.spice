@@ -1,5 +1,5 @@
-.subckt cascode_bias vdd casb en enb vss
-*.PININFO vdd:B casb:O en:I enb:O vss:B
+.subckt cascode_bias vdd casb en enb hold vss
+*.PININFO vdd:B casb:O en:I enb:O hold:O vss:B
 
 * enable filter, 10 kohm and 0.5 pF to vss
 * en comes from the board, so without it the inverter's gate carries the bounce
@@ -30,6 +30,18 @@ xsdiv top enb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=4
 * casb drains in 0.45 us while the clamp holds x, and m2 draws several nC
 xscasb casb enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2
 + ad=0.58 as=1.16 pd=0.58 ps=5.16
+
+* hold, high while casb is low, for the gate of the tank clamp
+* keeps node x clamped through a wake-up until casb has lifted the cascode.
+* released with enb, x floated with the tank while casb was still low, and a
+* -10 dBm tone swung it below vss under d2 (2.15 V across m2 at ff_cold)
+xholdp hold casb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1
++ ad=0.58 as=0.58 pd=2.58 ps=2.58
+xholdn hold casb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad=0.29 as=0.29 pd=1.58 ps=1.58
+
+* hold node held by 1 pF to vss, since the clamp's gate couples x into it
+xchold hold vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * divider, casb at about 0.94 vdd, 47 uA at 1.8 V
 xrtop top casb vss sky130_fd_pr__res_high_po_0p69 l=3.4

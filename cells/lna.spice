@@ -30,8 +30,8 @@ xlr x t coil l=6n
 * cascode gate wiring, not extracted
 lcasb casb_bias casb 150p
 
-xcore in s1 x t d2 casb iref enb vss lna_core
-xbias vdd casb_bias en enb vss cascode_bias
+xcore in s1 x t d2 casb iref enb hold vss lna_core
+xbias vdd casb_bias en enb hold vss cascode_bias
 
 * routes from the core's ports to the coils and the bias leaf
 cwire_in in vss 10f
@@ -41,6 +41,7 @@ cwire_t t vss 5f
 cwire_d2 d2 vss 10f
 cwire_casb casb vss 3f
 cwire_enb enb vss 5f
+cwire_hold hold vss 5f
 .ends lna_front
 
 * output side: the load coil with the drawn match

@@ -1,4 +1,5 @@
-.subckt lna_core in s1 x t d2 casb iref enb vss
+.subckt lna_core in s1 x t d2 casb iref enb hold vss
+*.PININFO in:I s1:B x:B t:B d2:B casb:I iref:I enb:I hold:I vss:B
 
 * input coupling, 5 pF, bottom plate toward lg
 xcin1 g1 in sky130_fd_pr__cap_mim_m3_1 w=29 l=29
@@ -67,11 +68,11 @@ xsg g1 sg_gate s1 vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=140 nf=14
 * 20 kohm into its gate, which otherwise pumps enb with the tone
 xrsg enb sg_gate vss sky130_fd_pr__res_high_po_0p69 l=42
 
-* tank clamp, closed in power-down
+* tank clamp, closed in power-down and until casb is up again
 * with m1 and m2 off the tank leaves node x floating and resonant at the
 * carrier, so a tone at rfin swings it and pumps it up, and m2 then holds more
 * than the supply from drain to source
 * 40 um, because 10 um still let x swing 25 mV below vss at ff_cold
-xsx x enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8
+xsx x hold vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8
 + ad=5.8 as=7.25 pd=2.32 ps=12.9
 .ends lna_core

@@ -12,44 +12,7 @@ set ring_w 1.2
 set implant 0.125
 set cap_gap 3.0
 
-proc fmt {value} {
-    return [format %.3f $value]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [fmt $x0]um [fmt $y0]um [fmt $x1]um [fmt $y1]um
-    paint $layer
-}
-
-proc place {device name x y args} {
-    box [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    set bounds [box values]
-    select clear
-    return $bounds
-}
-
-proc stack {x0 y0 x1 y1 from to} {
-    set metals {li m1 m2 m3 m4}
-    set cuts {mcon via1 via2 via3}
-    set first [lsearch $metals $from]
-    set last [lsearch $metals $to]
-    for {set level $first} {$level < $last} {incr level} {
-        foreach metal [list [lindex $metals $level] [lindex $metals [expr {$level + 1}]]] {
-            rect $metal [expr {$x0 - 0.06}] [expr {$y0 - 0.06}] [expr {$x1 + 0.06}] [expr {$y1 + 0.06}]
-        }
-        rect [lindex $cuts $level] $x0 $y0 $x1 $y1
-    }
-}
-
-proc pin {name layer x0 y0 x1 y1 side index class use} {
-    box [fmt $x0]um [fmt $y0]um [fmt $x1]um [fmt $y1]um
-    label $name $side $layer
-    port make $index
-    port class $class
-    port use $use
-}
+source layout/procs.tcl
 
 load output_match
 units microns
@@ -110,10 +73,10 @@ foreach {x0 y0 x1 y1} [list $implant $implant $inner_x [expr {$implant + $ring_w
 }
 
 # ports, in the schematic's order, each on the edge toward what it meets
-pin VDD metal2 $vdd_x0 [expr {$height - 0.3}] $vdd_x1 $height n 1 inout power
-pin D2 metal4 $d2_x0 0 $d2_x1 0.3 s 2 inout signal
-pin RFOUT metal3 [expr {$width - 0.3}] $rfout_y0 $width $rfout_y1 e 3 output signal
-pin VSS metal1 [expr {$implant + 0.2}] [expr {$height / 2.0 - 2.0}] [expr {$implant + 1.0}] [expr {$height / 2.0 + 2.0}] w 4 inout ground
+pin VDD 1 metal2 $vdd_x0 [expr {$height - 0.3}] $vdd_x1 $height n inout power
+pin D2 2 metal4 $d2_x0 0 $d2_x1 0.3 s inout signal
+pin RFOUT 3 metal3 [expr {$width - 0.3}] $rfout_y0 $width $rfout_y1 e output signal
+pin VSS 4 metal1 [expr {$implant + 0.2}] [expr {$height / 2.0 - 2.0}] [expr {$implant + 1.0}] [expr {$height / 2.0 + 2.0}] w inout ground
 
 # abstract from the outer edge of the implant
 box 0um 0um [fmt $width]um [fmt $height]um

@@ -19,44 +19,7 @@ set bar_w 8.0
 set spine_w 6.0
 set tab_inset 2.0
 
-proc fmt {value} {
-    return [format %.3f $value]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [fmt $x0]um [fmt $y0]um [fmt $x1]um [fmt $y1]um
-    paint $layer
-}
-
-proc place {device name x y args} {
-    box [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    set bounds [box values]
-    select clear
-    return $bounds
-}
-
-proc stack {x0 y0 x1 y1 from to} {
-    set metals {li m1 m2 m3 m4}
-    set cuts {mcon via1 via2 via3}
-    set first [lsearch $metals $from]
-    set last [lsearch $metals $to]
-    for {set level $first} {$level < $last} {incr level} {
-        foreach metal [list [lindex $metals $level] [lindex $metals [expr {$level + 1}]]] {
-            rect $metal [expr {$x0 - 0.06}] [expr {$y0 - 0.06}] [expr {$x1 + 0.06}] [expr {$y1 + 0.06}]
-        }
-        rect [lindex $cuts $level] $x0 $y0 $x1 $y1
-    }
-}
-
-proc pin {name layer x0 y0 x1 y1 side index class use} {
-    box [fmt $x0]um [fmt $y0]um [fmt $x1]um [fmt $y1]um
-    label $name $side $layer
-    port make $index
-    port class $class
-    port use $use
-}
+source layout/procs.tcl
 
 load supply_decap
 units microns
@@ -157,8 +120,8 @@ foreach {x0 y0 x1 y1} [list $implant $implant $inner_x [expr {$implant + $ring_w
 stack [expr {$vss_x0 + 0.5}] [expr {$implant + 0.35}] [expr {$column_x1 - 0.5}] [expr {$implant + 0.85}] m1 m3
 
 # ports, in the schematic's order, both on the bottom edge toward the supply pads
-pin VDD metal2 $vdd_x0 0 $vdd_x1 0.3 s 1 inout power
-pin VSS metal3 $vss_x0 0 [expr {$vss_x0 + $rdamp_w}] 0.3 s 2 inout ground
+pin VDD 1 metal2 $vdd_x0 0 $vdd_x1 0.3 s inout power
+pin VSS 2 metal3 $vss_x0 0 [expr {$vss_x0 + $rdamp_w}] 0.3 s inout ground
 
 # abstract from the outer edge of the implant
 box 0um 0um [fmt $width]um [fmt $height]um

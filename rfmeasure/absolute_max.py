@@ -15,7 +15,7 @@ def number(text):
     return f"{float(text):g}"
 
 
-def parse_runs(lines):
+def parse_runs(lines, figure="stress_max_v"):
     runs = {}
     for line in lines:
         match = RUN_LINE.match(line.strip())
@@ -28,13 +28,13 @@ def parse_runs(lines):
         key = (match["corner"], number(settings["enable"]), number(settings["tone_dbm"]))
         if key in runs:
             raise MeasureError(f"run {key} appears more than once")
-        if "stress_max_v" not in figures:
+        if figure not in figures:
             runs[key] = None
             continue
         try:
-            runs[key] = float(figures["stress_max_v"])
+            runs[key] = float(figures[figure])
         except ValueError:
-            raise MeasureError(f"garbled stress_max_v in {line.strip()!r}") from None
+            raise MeasureError(f"garbled {figure} in {line.strip()!r}") from None
     return runs
 
 
@@ -50,7 +50,7 @@ def first_crossing(levels, values, limit):
     return None
 
 
-def summarize(runs, corners, levels, limit):
+def summarize(runs, corners, levels, limit, figure="stress_max_v"):
     missing = []
     lines = []
     for corner in corners:
@@ -83,7 +83,7 @@ def summarize(runs, corners, levels, limit):
                     f"{values[index]:.3f} V at {levels[index]:g} dBm)"
                 )
     if missing:
-        raise MeasureError("no stress_max_v from the runs " + ", ".join(missing))
+        raise MeasureError(f"no {figure} from the runs " + ", ".join(missing))
     return lines
 
 
@@ -93,6 +93,7 @@ def build_parser():
     parser.add_argument("--corners", required=True, help="corners, with commas between them")
     parser.add_argument("--levels", required=True, help="tone levels in dBm, rising, with commas between them")
     parser.add_argument("--limit", type=float, default=2.0, help="voltage limit (default: 2.0)")
+    parser.add_argument("--figure", default="stress_max_v", help="figure held to the limit (default: stress_max_v)")
     return parser
 
 
@@ -104,10 +105,10 @@ def main(arguments=None):
             raise MeasureError(f"levels {options.levels} do not rise")
         try:
             with open(options.log) as log:
-                runs = parse_runs(log)
+                runs = parse_runs(log, options.figure)
         except OSError as error:
             raise MeasureError(f"{options.log}: {error.strerror}") from None
-        lines = summarize(runs, options.corners.split(","), levels, options.limit)
+        lines = summarize(runs, options.corners.split(","), levels, options.limit, options.figure)
     except (MeasureError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -3,10 +3,12 @@ set -u
 
 strict=
 netlist=--schematic
+layout=
 while :; do
     case $1 in
         --strict) strict=$(echo "$2" | tr , ' '); shift ;;
         --extracted) netlist= ;;
+        --layout) netlist= layout=1 ;;
         *) break ;;
     esac
     shift
@@ -18,7 +20,7 @@ figures=$4
 shift 4
 
 copy=build/studies/$name
-log=build/studies/$name.log
+log=build/studies/$name.$bench.log
 
 # patched copy
 rm -rf "$copy" "$log"
@@ -27,8 +29,11 @@ tar -cf - --exclude=./build --exclude=./.git --exclude=./.pytest_cache --exclude
     tar -xf - -C "$copy" || exit 1
 patch -d "$copy" -p1 --quiet --forward --no-backup-if-mismatch < "studies/$name.patch" || exit 1
 
-# the drawn core, for a study on the extracted netlist
-if [ -z "$netlist" ]; then
+# the drawn leaves, for a study on the extracted netlist, drawn again in the
+# copy when the patch changes a layout script
+if [ -n "$layout" ]; then
+    (cd "$copy" && make --no-print-directory layout) > "$copy/layout.log" 2>&1 || { cat "$copy/layout.log"; exit 1; }
+elif [ -z "$netlist" ]; then
     mkdir -p "$copy/build/layout" || exit 1
     cp build/layout/*.gds "$copy/build/layout/" || exit 1
 fi

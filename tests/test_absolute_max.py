@@ -11,7 +11,7 @@ LEVELS = [-10, -8, -6, -4]
 def run_line(corner, enable, level, stress_max):
     return (
         f"stress {corner} enable={enable:.1f}, tone_dbm={level}: m1_vgs_v=0.9, vgs_max_v=1.2, vgd_max_v=1.1, "
-        f"vds_max_v=1.3, stress_max_v={stress_max}\n"
+        f"vds_max_v=1.3, stress_max_v={stress_max}, thick_stress_max_v={2.5 * stress_max:.4f}\n"
     )
 
 
@@ -25,7 +25,7 @@ def write_log(path, amplifying, power_down, corner="tt", skip=None):
     return path
 
 
-def absolute_max(log, corners="tt", levels=LEVELS):
+def absolute_max(log, corners="tt", levels=LEVELS, extra=()):
     process = subprocess.run(
         [
             sys.executable,
@@ -35,6 +35,7 @@ def absolute_max(log, corners="tt", levels=LEVELS):
             "--corners",
             corners,
             "--levels=" + ",".join(str(level) for level in levels),
+            *extra,
         ],
         cwd=ROOT,
         capture_output=True,
@@ -99,3 +100,19 @@ def test_failed_run_refused(tmp_path):
 def test_bad_levels_refused(tmp_path, levels):
     log = write_log(tmp_path / "sweep.log", [1.80, 1.90, 2.10, 2.30], [1.84, 1.85, 1.86, 1.88])
     assert absolute_max(log, levels=levels).returncode != 0
+
+
+def test_thick_device_figure_against_its_own_limit(tmp_path):
+    # the thick figure is 2.5 times the thin one, so 5.0 V falls where the thin one is 2.0 V
+    log = write_log(tmp_path / "sweep.log", [1.80, 1.90, 2.10, 2.30], [1.84, 1.85, 1.86, 1.88])
+
+    process = absolute_max(log, extra=("--figure", "thick_stress_max_v", "--limit", "5.0"))
+
+    assert process.returncode == 0, process.stderr
+    lines = process.stdout.splitlines()
+    assert lines[0].startswith("tt amplifying: 5 V first reached at -7.00 dBm")
+    assert lines[1] == "tt power-down: 5 V not reached from -10 to -4 dBm (largest 4.700 V)"
+
+    missing = absolute_max(log, extra=("--figure", "no_such_v"))
+    assert missing.returncode != 0
+    assert "no no_such_v" in missing.stderr

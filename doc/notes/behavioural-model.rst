@@ -290,23 +290,144 @@ ff_cold only. The model bench takes about 15 s a corner on the schematic.
 The two-tone check of the fitted cubic against the transistors is in the note
 on the two-tone run.
 
-Compression after the output match changed
--------------------------------------------
+Compression row
+---------------
 
-The table above was run before the output match moved to a lower resistance
-at D2 (see the note on the output match). With the present match the
-transistors compress less and later (P1dB near -7 dBm at tt), and their
-compression grows more slowly than a cubic between -15 and -10 dBm. At
-ss_cold on the extracted core (``make signoff``, ``compression.csv`` of the
-model bench) the transistors' gain falls by 0.27 dB at -15 dBm and 0.53 dB at
--10 dBm, where the cubic fitted on the steps below 0.5 dB gives 0.27 and
-0.88 dB. ``compression_error_db`` is therefore 0.20 to 0.35 dB over the
-corners, above its 0.2 dB, and the row is listed in ``signoff/pending``.
+``model_compression_error_db`` (at most 0.2 dB over the steps within 1 dB)
+missed after the output match moved to a lower resistance at D2, and the
+attempts on it are recorded here. Every figure below is from the extracted leaves
+(``lna_core``, ``cascode_bias``, ``output_match`` and ``supply_decap``) with
+the coils as schematics, which ``signoff sim`` reports as "on the schematic"
+because ``coil`` has no layout.
 
-The fit was left as it is. Fitting g3 out to the -10 dBm step would bring the
-cubic closer there, but the row would then compare the model with the very
-steps that it was fitted on, and the weaker g3 would raise the model's IIP3,
-further from the transistors' two-tone figure. That variant was not run. The transistors'
-curve, which bends back toward the small-signal gain as the rectified current
-raises the bias of M1, calls for a term above the cubic or for a bias that
-follows the input, and the model has neither.
+Attempt 1, fit below 0.5 dB
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the present match the transistors compress less and later (P1dB near
+-7 dBm at tt), and their compression grows more slowly than a cubic between
+-15 and -10 dBm. At ss_cold on the extracted core (``make signoff``,
+``compression.csv`` of the model bench) the transistors' gain fell by 0.27 dB
+at -15 dBm and 0.53 dB at -10 dBm, where the cubic fitted on the steps below
+0.5 dB gave 0.27 and 0.88 dB. ``compression_error_db`` was 0.20 to 0.35 dB
+over the corners, and the row was listed in ``signoff/pending``.
+
+The fit was left below 0.5 dB, so that the row compared the model with steps
+that it was not fitted on. The transistors' curve bends back toward the
+small-signal gain as the rectified current raises the bias of M1, which calls
+for a term above the cubic or for a bias that follows the input, and the
+model has neither. Verdict: not mended.
+
+Present design, fit unchanged
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The load coil has since moved into ``lna_output``, every leaf is drawn and
+extracted, and the input match is Lg 7 nH and Ls 0.45 nH with Sg on the gate
+of M1. With the fit unchanged, ``signoff sim signoff/lna.toml model --corner
+CORNER -j 2`` gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - ``compression_error_db`` (dB)
+     - 0.209
+     - 0.210
+     - 0.368
+     - 0.237
+   * - ``s21_error_db`` (dB)
+     - 0.017
+     - 0.016
+     - 0.019
+     - 0.021
+   * - ``iip3_dbm`` (dBm, model)
+     - 0.67
+     - 0.64
+     - -0.02
+     - -0.64
+   * - ``p1db_dbm`` (dBm, transistors)
+     - -6.77
+     - -7.27
+     - -6.79
+     - -8.62
+   * - transistors at -15 / -10 dBm (dB)
+     - -0.24 / -0.57
+     - -0.24 / -0.57
+     - -0.28 / -0.55
+     - -0.32 / -0.83
+   * - cubic at -15 / -10 dBm (dB)
+     - -0.24 / -0.77
+     - -0.24 / -0.78
+     - -0.28 / -0.91
+     - -0.32 / -1.06
+
+The cubic meets the transistors at -15 dBm, the last step below 0.5 dB, and
+every corner's error lies at -10 dBm, where the transistors compress 2.0 to
+2.6 times as much as at -15 dBm against the 3.3 times of a cubic. Verdict:
+still missed at every corner.
+
+Attempt 2, fit over the steps within 1 dB
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``rfmeasure.model`` fits g3 over the steps within 1 dB of the lowest, the
+range that the model is used and compared over. A single g3 fitted to -15 dBm
+alone puts all of the transistors' bend into the error at -10 dBm, while a
+least-squares line of gain against v² over the whole range shares it between
+the two steps. The row still checks g3, because one parameter cannot follow
+an arbitrary curve. A g3 twice the fitted value gives 0.60 to 0.93 dB of
+error over the corners.
+
+``signoff sim signoff/lna.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2``
+with ``limit_db=COMPRESSION_COMPARED_DB`` passed to ``fit.fit_cubic`` in
+``rfmeasure.model`` gave (the transistors' sweep is unchanged from the run
+above):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - ``compression_error_db`` (dB)
+     - 0.061
+     - 0.061
+     - 0.108
+     - 0.067
+   * - ``s21_error_db`` (dB)
+     - 0.017
+     - 0.016
+     - 0.019
+     - 0.021
+   * - ``iip3_dbm`` (dBm, model)
+     - 1.97
+     - 1.92
+     - 2.08
+     - 0.37
+   * - ``p1db_dbm`` (dBm, transistors)
+     - -6.77
+     - -7.27
+     - -6.79
+     - -8.62
+   * - ``g3_ms_per_v2`` (mS/V²)
+     - -57.5
+     - -49.2
+     - -56.5
+     - -106.2
+
+The worst step is now -15 dBm, where the model compresses 0.06 to 0.11 dB
+less than the transistors. The S11 and noise rows are unchanged (worst 0.18 dB
+and 0.027 dB). The weaker g3 raises the model's IIP3 by 1.0 to 2.1 dB, which
+widens its gap to the transistors' two-tone run (see the note on the two-tone
+run). Verdict: the row is met at every corner, but the fit was not kept. The
+design review's finding 6 takes g3 only from the steps below 0.5 dB so that
+the model's IIP3 stays close to the transistors', and this fit trades that
+for the compression row, with the model's IIP3 already 1.1 dB above the
+transistors' two-tone figure. The code was returned to the fit below 0.5 dB,
+and the row stays listed in ``signoff/pending`` after two recorded attempts.
