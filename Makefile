@@ -97,7 +97,7 @@ study-release4_input_match: layout
 	sh studies/study.sh --extracted release4_input_match noise $(INPUT_SWITCH_CORNERS) nf_band_db
 
 study-no_casb_switch:
-	sh studies/study.sh no_casb_switch entry tt,ff_cold entry_charge_ratio,entry_charge_nc --at quiet=1
+	sh studies/study.sh no_casb_switch entry tt,ff_cold entry_charge_ratio,entry_charge_nc
 
 study-model_step_10ps:
 	sh studies/study.sh model_step_10ps model tt,ff_cold $(MODEL_STEP_FIGURES)

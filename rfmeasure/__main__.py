@@ -165,23 +165,28 @@ def measure_stress(folder, options):
 
 
 def measure_entry(folder, options):
-    from rfmeasure import entry, stress
+    from rfmeasure import entry
 
-    plot = raw.read(folder / "entry.raw")
-    figures = entry.measure_entry(
-        plot,
+    return entry.measure_entry(
+        raw.read(folder / "entry.raw"),
         options.amplifying,
         options.fall,
         options.off_stop,
         options.reference_ns * 1e-9,
         options.current_tolerance_ua * 1e-6,
     )
+
+
+def measure_edges(folder, options):
+    from rfmeasure import entry, stress
+
     thin, thick = stress.read_devices(options.devices)
     windows = [("entry", *options.entry_window, tuple(options.entry_settle))]
     if options.wake_window:
         windows.append(("wake", *options.wake_window, None))
-    figures.update(entry.measure_edges(plot, windows, thin, thick, options.max_step, options.settled_mv * 1e-3))
-    return figures
+    return entry.measure_edges(
+        raw.read(folder / options.raw), windows, thin, thick, options.max_step, options.settled_mv * 1e-3
+    )
 
 
 def measure_two_tone(folder, options):
@@ -305,25 +310,29 @@ def build_parser():
     stress.add_argument("--settled-mv", type=positive, default=10.0, help="largest change of a peak between halves")
     stress.set_defaults(measure=measure_stress)
 
-    entry = kinds.add_parser("entry", parents=[common], help="power-down entry charge and edge stress from entry.raw")
+    entry = kinds.add_parser("entry", parents=[common], help="power-down entry charge and off current from entry.raw")
     entry.add_argument("--amplifying", type=finite, nargs=2, metavar=("START", "STOP"), required=True)
     entry.add_argument("--fall", type=finite, required=True, help="time at which EN falls")
     entry.add_argument("--off-stop", type=finite, required=True, help="end of the off-current reading")
     entry.add_argument("--reference-ns", type=positive, default=100.0, help="amplifying time whose charge is the budget")
     entry.add_argument("--current-tolerance-ua", type=positive, default=0.01, help="largest change of the off current")
-    entry.add_argument("--devices", required=True, help="file of NAME thin|thick DRAIN GATE SOURCE BODY lines")
-    entry.add_argument("--entry-window", type=finite, nargs=2, metavar=("START", "STOP"), required=True)
-    entry.add_argument(
+    entry.set_defaults(measure=measure_entry)
+
+    edges = kinds.add_parser("edges", parents=[common], help="device voltages after each edge of EN")
+    edges.add_argument("--raw", default="edges.raw", help="rawfile in the run folder (default: edges.raw)")
+    edges.add_argument("--devices", required=True, help="file of NAME thin|thick DRAIN GATE SOURCE BODY lines")
+    edges.add_argument("--entry-window", type=finite, nargs=2, metavar=("START", "STOP"), required=True)
+    edges.add_argument(
         "--entry-settle", type=finite, nargs=2, metavar=("START", "STOP"), required=True,
         help="span at the end of the entry window whose halves must agree",
     )
-    entry.add_argument(
+    edges.add_argument(
         "--wake-window", type=finite, nargs=2, metavar=("START", "STOP"),
         help="window after EN rises, read with no settling check because the gain is still returning",
     )
-    entry.add_argument("--max-step", type=positive, default=5e-12)
-    entry.add_argument("--settled-mv", type=positive, default=10.0, help="largest change of a peak between halves")
-    entry.set_defaults(measure=measure_entry)
+    edges.add_argument("--max-step", type=positive, default=5e-12)
+    edges.add_argument("--settled-mv", type=positive, default=10.0, help="largest change of a peak between halves")
+    edges.set_defaults(measure=measure_edges)
 
     two_tone = kinds.add_parser("two-tone", parents=[common], help="IIP3 from two_tone.raw")
     two_tone.add_argument("--window", type=finite, nargs=2, metavar=("START", "STOP"), required=True)

@@ -41,16 +41,18 @@ def write_entry(raw_file, folder, peak=PEAK, off_drift=0.0, spike=("wake", 1.9),
     ]
     vectors = [vector for vector in vectors if vector[0] != leave_out]
     raw_file(folder / "entry.raw", "Transient Analysis", vectors)
+    raw_file(folder / "edges.raw", "Transient Analysis", vectors)
     devices = folder / "devices.txt"
     devices.write_text("m1 thin v(d) v(g) v(s) v(s)\nsg thick v(high) v(s) v(s) v(s)\n")
     return devices
 
 
-def entry_options(devices, amplifying=(90 * NANOSECOND, 190 * NANOSECOND)):
+def entry_options(devices=None, amplifying=(90 * NANOSECOND, 190 * NANOSECOND)):
+    return ["--amplifying", *amplifying, "--fall", FALL, "--off-stop", OFF_STOP]
+
+
+def edge_options(devices):
     return [
-        "--amplifying", *amplifying,
-        "--fall", FALL,
-        "--off-stop", OFF_STOP,
         "--devices", devices,
         "--entry-window", FALL + NANOSECOND, FALL + 79 * NANOSECOND,
         "--entry-settle", FALL + 59 * NANOSECOND, FALL + 79 * NANOSECOND,
@@ -78,7 +80,7 @@ def test_known_entry_charge(raw_file, rfmeasure, tmp_path):
 @pytest.mark.parametrize("window", ["entry", "wake"])
 def test_largest_edge_voltage_from_either_window(raw_file, rfmeasure, tmp_path, window):
     devices = write_entry(raw_file, tmp_path, spike=(window, 1.9))
-    figures = rfmeasure("entry", tmp_path, *entry_options(devices)).figures
+    figures = rfmeasure("edges", tmp_path, *edge_options(devices)).figures
     other = "wake" if window == "entry" else "entry"
     assert figures[f"{window}_stress_v"] == pytest.approx(1.9)
     assert figures[f"{other}_stress_v"] == pytest.approx(1.5)
@@ -94,10 +96,10 @@ def test_drifting_off_current_refused(raw_file, rfmeasure, refused, tmp_path):
 def test_unsettled_entry_window_refused(raw_file, rfmeasure, refused, tmp_path):
     # a spike in the last span of the entry window, which must be quiet
     devices = write_entry(raw_file, tmp_path, spike=("entry", 1.9))
-    options = entry_options(devices)
+    options = edge_options(devices)
     settle = options.index("--entry-settle")
     options[settle + 1 : settle + 3] = [FALL + 5 * NANOSECOND, FALL + 45 * NANOSECOND]
-    refused(rfmeasure("entry", tmp_path, *options), "not settled")
+    refused(rfmeasure("edges", tmp_path, *options), "not settled")
 
 
 def test_amplifying_window_after_the_fall_refused(raw_file, rfmeasure, refused, tmp_path):

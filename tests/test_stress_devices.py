@@ -73,7 +73,7 @@ def test_benches_write_every_listed_vector():
     configuration = tomllib.loads((ROOT / "signoff" / "lna.toml").read_text())
     vectors = {vector for _, terminals in listed_devices().values() for vector in terminals}
     users = [bench for bench in configuration["bench"] if "benches/devices.txt" in bench.get("post", "")]
-    assert {bench["name"] for bench in users} >= {"stress", "entry", "transmit", "ramp"}
+    assert {bench["name"] for bench in users} >= {"stress", "edges", "transmit", "ramp"}
     for bench in users:
         deck = re.sub(r"\n\+", " ", (ROOT / bench["deck"]).read_text())
         written = set(re.findall(r"v\(([^)]+)\)", " ".join(line for line in deck.splitlines() if line.startswith("write"))))
