@@ -22,7 +22,8 @@ xls s1_lead rfgnd coil l={ls}
 rgate lg_out in 1.9
 
 * s1 strap and its metal 3 lead, not extracted
-rstrap_s1 s1 s1_lead 0.15
+* the lead is 25.9 um wide and 55.7 um long past sg, 0.1 ohm at 0.047 ohm/sq
+rstrap_s1 s1 s1_lead 0.21
 
 * interstage coil, resonates the 0.76 pF of node x at 2.44 GHz through cr
 xlr x t coil l=6n

@@ -543,12 +543,16 @@ rect m2 [expr {$sx_x + 0.015}] $sx_tap_y0 [expr {$sx_right - 0.015}] $sx_tap_y1
 rect m2 [expr {$sx_x + 2.0}] $sx_tap_y0 [expr {$sx_x + 3.0}] [expr {$height - 0.29}]
 stack [expr {$sx_x + 2.1}] [expr {$height - 0.85}] [expr {$sx_x + 2.9}] [expr {$height - 0.35}] m1 m2
 
-# enb along the top to the sx gate
-set enb_top_y0 [expr {$height - 2.6}]
-set enb_top_y1 [expr {$height - 2.3}]
-stack $enb_x0 [expr {$enb_top_y0 + 0.02}] $enb_x1 [expr {$enb_top_y1 - 0.02}] m1 m2
-rect m1 [expr {$enb_x0 - 0.06}] $enb_top_y0 $sx_link_x1 $enb_top_y1
-rect m1 $sx_link_x0 [expr {$sx_top - 0.1}] $sx_link_x1 $enb_top_y1
+# hold from its pin along the top to the sx gate
+# the run is on metal 1, two levels under the d2 lead that it has to cross
+set hold_x0 [expr {$enb_x0 + 3.0}]
+set hold_x1 [expr {$hold_x0 + 0.26}]
+set hold_y0 [expr {$height - 2.6}]
+set hold_y1 [expr {$height - 2.3}]
+rect m2 [expr {$hold_x0 - 0.06}] [expr {$hold_y0 - 0.04}] [expr {$hold_x1 + 0.06}] $height
+stack $hold_x0 [expr {$hold_y0 + 0.02}] $hold_x1 [expr {$hold_y1 - 0.02}] m1 m2
+rect m1 [expr {$hold_x0 - 0.06}] $hold_y0 $sx_link_x1 $hold_y1
+rect m1 $sx_link_x0 [expr {$sx_top - 0.1}] $sx_link_x1 $hold_y1
 
 # drawn length of the route from the bypass to the farthest m2 finger
 set gate_route [expr {$rdeq_centre - [lindex $tab_centres 0]}]
@@ -631,7 +635,8 @@ pin D2 5 metal3 $d2_x0 [expr {$height - 0.3}] $d2_x1 $height n output signal
 pin CASB 6 metal2 [expr {$rdeq_x + 0.44}] [expr {$height - 0.3}] [expr {$rdeq_x + $rdeq_w - 0.44}] $height n input signal
 pin IREF 7 metal3 0 $iref_y0 0.3 $iref_y1 w input signal
 pin ENB 8 metal2 $enb_x0 [expr {$height - 0.3}] $enb_x1 $height n input signal
-pin VSS 9 metal1 0.2 [expr {$cap_y + 2.0}] 1.0 [expr {$cap_y + 6.0}] w inout ground
+pin HOLD 9 metal2 $hold_x0 [expr {$height - 0.3}] $hold_x1 $height n input signal
+pin VSS 10 metal1 0.2 [expr {$cap_y + 2.0}] 1.0 [expr {$cap_y + 6.0}] w inout ground
 
 select top cell
 gds write build/layout/lna_core.gds
