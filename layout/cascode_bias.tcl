@@ -2,6 +2,7 @@
 set byp_side 29
 set cen_side 16
 set cenb_side 22
+set chold_side 22
 set ren_l 21
 set rtop_l 3.4
 set rbot_l 76
@@ -132,10 +133,12 @@ set caps_x1 [expr {$cap_x + 3 * $cap_pitch - $cap_gap}]
 set drop_x0 [expr {$caps_x1 + 1.0}]
 set drop_x1 [expr {$drop_x0 + $casb_w}]
 set column_x [expr {$drop_x1 + 1.5}]
-set cenb_y 15.4
+set chold_y 19.4
+set cenb_y [expr {$chold_y + $chold_side + 3.6}]
 set cen_y [expr {$cenb_y + $cenb_side + 2.5}]
 set width [expr {$column_x + $cenb_side + 1.86 + 1.5 + $ring_w}]
-set height [expr {$row2_y + $byp_side + 0.4 + $margin + $ring_w}]
+# the enable resistor runs past the top of its capacitor and sets the height
+set height [expr {$cen_y + $ren_l + 8.72}]
 
 # bypass, two rows of three either side of the casb bar
 # the bar and the drop to the pin are wide because they carry the bypass current of the cascode gate loop
@@ -244,11 +247,67 @@ foreach join [list $scasb_gate $sdiv_gate] {
     stack $x0 [expr {$enb_y0 + 0.2}] [expr {$x0 + 0.28}] [expr {$enb_y1 - 0.2}] m2 m3
 }
 
-# enb hold capacitor
+# hold inverter above the row, its gates on a short lead from the casb drop
+set holdn_x [expr {$column_x + 0.5}]
+set holdp_x [expr {$holdn_x + 1.4}]
+set holdp_y 14.2
+set holdn_y [expr {$holdp_y + 0.345}]
+set holdn [mos sky130_fd_pr__nfet_01v8 holdn $holdn_x $holdn_y 1 1]
+set holdp [mos sky130_fd_pr__pfet_01v8 holdp $holdp_x $holdp_y 2 1]
+rect locali $holdp_x [expr {$holdp_y + 1.6}] [expr {$holdp_x + 0.6}] [expr {$holdp_y + 2.0}]
+set holdn_gate [gate $holdn 1 left]
+set holdp_gate [gate $holdp 1 left]
+foreach {join pad_x} [list $holdn_gate [expr {$holdn_x + 0.51}] $holdp_gate [expr {$holdp_x + 0.935}]] {
+    lassign $join x0 - - y1
+    rect m1 $x0 [expr {$y1 - 0.23}] $pad_x $y1
+}
+set lead_y0 [lindex $holdn_gate 1]
+rect m1 [expr {$drop_x1 - 0.64}] $lead_y0 [lindex $holdp_gate 0] [expr {$lead_y0 + 0.23}]
+stack [expr {$drop_x1 - 0.58}] [expr {$lead_y0 - 0.05}] [expr {$drop_x1 - 0.18}] [expr {$lead_y0 + 0.35}] m1 m4
+
+# substrate tap for the hold nfet, tied to its source under the gate join
+# the ring is more than 15 um away, beyond the latch-up limit
+set tap_x [expr {$holdn_x - 1.3}]
+set tap_y [expr {$holdn_y + 0.6}]
+rect psd $tap_x $tap_y [expr {$tap_x + 0.6}] [expr {$tap_y + 0.8}]
+rect psc [expr {$tap_x + 0.215}] [expr {$tap_y + 0.3}] [expr {$tap_x + 0.385}] [expr {$tap_y + 0.47}]
+rect locali $tap_x [expr {$tap_y + 0.2}] [expr {$holdn_x + 0.2}] [expr {$tap_y + 0.6}]
+
+# hold inverter supplies and output
+set hold_strap_y0 17.6
+set hold_strap_y1 18.0
+lassign [column $holdn 0 $hold_strap_y1 upper] vss_x0
+stack $vss_x0 [expr {$hold_strap_y0 - 0.3}] [expr {$vss_x0 + 0.28}] $hold_strap_y1 m2 m3
+rect m3 [expr {$vss_x0 - 0.06}] $hold_strap_y0 [expr {$vss_x0 + 0.34}] [expr {$chold_y + 0.5}]
+lassign [column $holdn 1 $hold_strap_y1 upper] hold_x0
+column $holdp 1 $hold_strap_y1 upper
+set hold_stack_x [expr {$holdp_x + 1.4}]
+rect m2 $hold_x0 $hold_strap_y0 [expr {$hold_stack_x + 0.46}] $hold_strap_y1
+stack $hold_stack_x $hold_strap_y0 [expr {$hold_stack_x + 0.4}] $hold_strap_y1 m2 m4
+set supply_y0 13.6
+set supply_y1 14.0
+lassign [column $holdp 0 $supply_y0 lower] supply_x0
+set sdiv_vdd_x [expr {$sdiv_left + 0.975}]
+rect m2 $supply_x0 $supply_y0 [expr {$sdiv_vdd_x + 0.26}] $supply_y1
+rect m2 $sdiv_vdd_x $vdd_y0 [expr {$sdiv_vdd_x + 0.26}] $supply_y1
+
+# hold capacitor above the inverter, its plate down to the pin on metal 4
+set chold_bounds [place sky130_fd_pr__cap_mim_m3_1 chold $column_x $chold_y w $chold_side l $chold_side]
+set hold_pin_x [expr {$enb_x + 3.4}]
+rect m4 [expr {$hold_stack_x - 0.06}] [expr {$hold_strap_y0 - 0.06}] [expr {$hold_pin_x + 0.6}] [expr {$hold_strap_y1 + 0.06}]
+plate_tab $chold_bounds $chold_side [expr {$hold_pin_x + 0.3}] 1.4 0.6
+stack [expr {$hold_pin_x + 0.06}] 1.46 [expr {$hold_pin_x + 0.54}] 1.94 m2 m4
+rect m2 $hold_pin_x 0 [expr {$hold_pin_x + 0.6}] 2.0
+
+# enb hold capacitor, reached by a riser from the enb bus under the hold capacitor
 set cenb_bounds [place sky130_fd_pr__cap_mim_m3_1 cenb $column_x $cenb_y w $cenb_side l $cenb_side]
-set hold_x [expr {$sdiv_x + 2.0}]
-plate_tab $cenb_bounds $cenb_side $hold_x $enb_y0 4.0
-stack [expr {$hold_x - 1.9}] [expr {$enb_y0 + 0.15}] [expr {$hold_x + 1.9}] [expr {$enb_y1 - 0.15}] m3 m4
+set riser_x [expr {$sdiv_x + 2.0}]
+set riser_y0 [expr {[lindex $chold_bounds 3] + 1.36}]
+set riser_y1 [expr {$cenb_y - 1.36}]
+stack $riser_x [expr {$enb_y0 + 0.2}] [expr {$riser_x + 0.28}] [expr {$enb_y1 - 0.2}] m2 m3
+rect m2 [expr {$riser_x - 0.06}] [expr {$enb_y0 + 0.14}] [expr {$riser_x + 0.34}] $riser_y1
+stack $riser_x $riser_y0 [expr {$riser_x + 0.4}] $riser_y1 m2 m4
+plate_tab $cenb_bounds $cenb_side [expr {$riser_x + 0.2}] $riser_y0 2.0
 
 # enable filter
 # the capacitor's plate leaves from below, since its bottom plate contact runs up the side toward the resistor
@@ -293,19 +352,20 @@ foreach {x0 y0 x1 y1} [list 0 0 $width $ring_w 0 [expr {$height - $ring_w}] $wid
 set row1_x1 [lindex $row1 1 2]
 rect m3 $cap_x 0.29 $row1_x1 $row1_y
 stack [expr {$cap_x + 0.5}] 0.35 [expr {$row1_x1 - 0.5}] 0.85 m1 m3
-set row2_x1 [lindex $row2 end 2]
 set row2_y1 [lindex $row2 0 3]
-rect m3 $cap_x $row2_y1 $row2_x1 [expr {$height - 0.29}]
-stack [expr {$cap_x + 0.5}] [expr {$height - 0.85}] [expr {$row2_x1 - 0.5}] [expr {$height - 0.35}] m1 m3
-rect m3 $caps_x1 [expr {$cenb_y + 1.0}] $column_x [expr {$row1_y + $byp_side - 1.0}]
-rect m3 $caps_x1 [expr {$cen_y + 1.5}] $column_x [expr {$cen_y + $cen_side - 1.0}]
+rect m3 0.29 [expr {$row2_y + 1.0}] [expr {$cap_x + 1.0}] [expr {$row2_y1 - 1.0}]
+stack 0.35 [expr {$row2_y + 1.5}] 0.85 [expr {$row2_y1 - 1.5}] m1 m3
+rect m3 $caps_x1 [expr {$chold_y + 1.0}] $column_x [expr {$row1_y + $byp_side - 1.0}]
+rect m3 $caps_x1 [expr {$cenb_y + 1.0}] $column_x [expr {$cenb_y + $cenb_side - 1.0}]
+rect m3 $column_x [lindex $cenb_bounds 3] [expr {$column_x + 2.0}] [expr {$cen_y + 1.0}]
 
 # ports, in the schematic's order
 pin VDD 1 metal3 [expr {$width - 0.3}] $vdd_m3_y0 $width $vdd_m3_y1 e inout power
 pin CASB 2 metal4 $drop_x0 0 $drop_x1 0.3 s output signal
 pin EN 3 metal2 [expr {$ren_x + 0.04}] [expr {$height - 0.3}] [expr {$ren_x + 0.65}] $height n input signal
 pin ENB 4 metal2 $enb_x 0 [expr {$enb_x + 0.6}] 0.3 s output signal
-pin VSS 5 metal1 [expr {$width - 1.0}] 20.0 [expr {$width - 0.2}] 30.0 e inout ground
+pin HOLD 5 metal2 $hold_pin_x 0 [expr {$hold_pin_x + 0.6}] 0.3 s output signal
+pin VSS 6 metal1 [expr {$width - 1.0}] 20.0 [expr {$width - 0.2}] 30.0 e inout ground
 
 select top cell
 puts "cascode_bias: [fmt $width] x [fmt $height] um"
