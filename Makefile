@@ -36,7 +36,8 @@ STUDIES := study-no_gate_bypass study-first_gate_loop study-first_input_match \
 	study-model_step_10ps study-model_step_2p5ps study-model_step_1p25ps \
 	$(TWO_TONE_STUDIES) study-two_tone_levels study-two_tone_reltol_levels \
 	study-wake_half_step study-stress_half_step study-stress_long_tone \
-	study-no_input_switch study-input_switch_200um study-release4_input_match study-no_casb_switch
+	study-no_input_switch study-input_switch_200um study-release4_input_match study-no_casb_switch \
+	study-input_switch_swing study-clamp_on_enb
 BONDS := --at vdd_bond=0,1n --at vss_bond=0.1n,0.3n
 .PHONY: studies $(STUDIES)
 
@@ -95,6 +96,14 @@ study-input_switch_200um: layout
 study-release4_input_match: layout
 	sh studies/study.sh --extracted release4_input_match sp $(INPUT_SWITCH_CORNERS) s21_db,s11_band_db
 	sh studies/study.sh --extracted release4_input_match noise $(INPUT_SWITCH_CORNERS) nf_band_db
+
+# swing of g1 in power-down with +5 dBm against the width of sg, on the schematic
+study-input_switch_swing:
+	sh studies/study.sh input_switch_100um stress tt,ss_hot,ff_cold stress_max_v,m1_vgs_v --at enable=0 --at tone_dbm=5
+	sh studies/study.sh input_switch_200um stress tt,ss_hot,ff_cold stress_max_v,m1_vgs_v --at enable=0 --at tone_dbm=5
+
+study-clamp_on_enb:
+	sh studies/study.sh clamp_on_enb edges tt,ff_cold edge_stress_max_v,wake_stress_v
 
 study-no_casb_switch:
 	sh studies/study.sh no_casb_switch entry tt,ff_cold entry_charge_ratio,entry_charge_nc
