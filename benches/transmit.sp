@@ -21,7 +21,7 @@ rgrid grid 0 1k
 
 .control
 set filetype=ascii
-tran 1n 2.151u
+tran 1n 2.111u
 write transmit.raw v(source) v(rfin_pad) v(rfout_pad) v(vdd) v(vss) v(en) v(iref) v(xdut.xfront.x) v(xdut.xfront.s1) v(xdut.d2)
 + v(xdut.xfront.casb) v(xdut.xfront.casb_bias) v(xdut.xfront.enb) v(xdut.xfront.hold) v(xdut.xfront.xcore.g1) v(xdut.xfront.xcore.g2)
 + v(xdut.xfront.xcore.mirror) v(xdut.xfront.xcore.sg_gate) v(xdut.xfront.xbias.top) v(xdut.xfront.xbias.en_filtered)

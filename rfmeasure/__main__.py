@@ -185,7 +185,13 @@ def measure_edges(folder, options):
     if options.wake_window:
         windows.append(("wake", *options.wake_window, None))
     return entry.measure_edges(
-        raw.read(folder / options.raw), windows, thin, thick, options.max_step, options.settled_mv * 1e-3
+        raw.read(folder / options.raw),
+        windows,
+        thin,
+        thick,
+        options.max_step,
+        options.settled_mv * 1e-3,
+        options.settle_above,
     )
 
 
@@ -332,6 +338,9 @@ def build_parser():
     )
     edges.add_argument("--max-step", type=positive, default=5e-12)
     edges.add_argument("--settled-mv", type=positive, default=10.0, help="largest change of a peak between halves")
+    edges.add_argument(
+        "--settle-above", type=finite, default=0.0, help="peaks below this in both halves may still move (V)"
+    )
     edges.set_defaults(measure=measure_edges)
 
     two_tone = kinds.add_parser("two-tone", parents=[common], help="IIP3 from two_tone.raw")

@@ -46,14 +46,17 @@ def measure_entry(plot, amplifying, fall, off_stop, reference, current_tolerance
     }
 
 
-def measure_edges(plot, windows, thin, thick, max_step, settled):
+def measure_edges(plot, windows, thin, thick, max_step, settled, settle_above=0.0):
     """Largest device voltages over the windows after each edge of EN. A window given a
-    settling span must show that the edge has died away within it."""
+    settling span must show that the edge has died away within it, in every peak at or
+    above settle_above."""
     figures = {}
     worst = 0.0
     thick_worst = 0.0
     for name, start, stop, settle in windows:
-        found = measure_stress(plot, start, stop, thin, max_step, settled if settle else np.inf, thick, settle)
+        found = measure_stress(
+            plot, start, stop, thin, max_step, settled if settle else np.inf, thick, settle, settle_above
+        )
         figures[f"{name}_stress_v"] = found["stress_max_v"]
         worst = max(worst, found["stress_max_v"])
         if thick:

@@ -111,3 +111,14 @@ def test_amplifying_window_after_the_fall_refused(raw_file, rfmeasure, refused, 
 def test_missing_supply_current_refused(raw_file, rfmeasure, refused, tmp_path):
     devices = write_entry(raw_file, tmp_path, leave_out="i(vsupply)")
     refused(rfmeasure("entry", tmp_path, *entry_options(devices)), "i(vsupply)")
+
+
+def test_small_moving_peaks_allowed_above_a_level(raw_file, rfmeasure, refused, tmp_path):
+    # a 1.7 V spike in the first half of the settling span moves a peak that only a level above it lets through
+    devices = write_entry(raw_file, tmp_path, spike=("entry", 1.7))
+    options = edge_options(devices)
+    settle = options.index("--entry-settle")
+    options[settle + 1 : settle + 3] = [FALL + 5 * NANOSECOND, FALL + 45 * NANOSECOND]
+    refused(rfmeasure("edges", tmp_path, *options, "--settle-above", 1.6), "not settled")
+    figures = rfmeasure("edges", tmp_path, *options, "--settle-above", 1.8).figures
+    assert figures["entry_stress_v"] == pytest.approx(1.7)
