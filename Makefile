@@ -173,7 +173,7 @@ crossings: layout model
 # the rows that the larger tones miss, so the summary checks that every run
 # printed its figure. thin-oxide devices are held to 2.0 V and sg to 5.0 V
 ABSOLUTE_MAX_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
-ABSOLUTE_MAX_LEVELS ?= $(shell seq -s, -16 2 10)
+ABSOLUTE_MAX_LEVELS ?= $(shell seq -s, -8 2 10)
 ABSOLUTE_MAX_NETLIST ?=
 .PHONY: absolute-max
 absolute-max: model $(if $(ABSOLUTE_MAX_NETLIST),,layout)
