@@ -16,7 +16,11 @@ had the same kind of review (V3 to V9). The third release was then run as
 the engineer who integrates it would run it (I1 to I9), and the plan of the
 power-down mode had its own review on the schematic (D1 to D4). Building the
 power-down mode and the lower gate resistance changed the design in four
-more places (S7 to S10). Each finding names the test or run that covers it. Figures come from the extracted core in
+more places (S7 to S10). The fourth release was run in an integrator's hands
+on the extracted core (E1 to E5), and the plan of the fifth release, which
+draws every on-chip device and holds the input in power-down, had its own
+review on the schematic (T1 to T6). Building it changed the design in three
+more places (S11 to S13). Each finding names the test or run that covers it. Figures come from the extracted core in
 ``signoff run signoff/lna.toml`` unless the row says otherwise.
 
 .. list-table::
@@ -509,3 +513,126 @@ more places (S7 to S10). Each finding names the test or run that covers it. Figu
        a ring fed from the G1 lead, 1.9 ohm. The match was recentred on the
        50 fF that this adds at G1.
      - nf_band_db at every corner, ``make study-one_end_gate``.
+   * - E1
+     - When EN fell, the tank clamp pulled node X to VSS at once while CASB
+       drained through the lower divider resistor, so M2 conducted from VDD
+       into the clamp. The review read 4.25 nC at tt, more than staying on
+       for 0.9 us.
+     - high
+     - Scasb, a 4 um nfet from CASB to VSS on ENB in ``cascode_bias``, and
+       the clamp's gate on HOLD (S12).
+     - entry_charge_ratio and off_current_entry_ua at every corner (entry
+       bench), edge_stress_v through entry and wake-up under a -10 dBm
+       tone, the cascode_bias configuration's own entry row,
+       ``make study-no_casb_switch``.
+   * - E2
+     - In power-down G1 was held only through Rb, so a transmitter's tone at
+       RFIN took M1 past 2.0 V, and the rating came from the schematic.
+     - high
+     - Sg, a thick-oxide switch from G1 to S1 on ENB (T1, T6, S11).
+     - transmit_stress_v and transmit_thick_stress_v with +5 dBm from 50 ns
+       after EN falls, the input impedance in power-down recorded
+       small-signal and at +5 dBm, ``make absolute-max`` on the extracted
+       leaves.
+   * - E3
+     - A 10 ns supply ramp with a 0.5 nH VDD bond overshot past 2.0 V at
+       ff_cold, and no rise time was stated.
+     - medium
+     - The datasheet states a least rise time of 50 ns, from a sweep of 10
+       to 50 ns on the schematic (note on the supply ramp).
+     - ramp_stress_v at ff_cold with no VDD bond and with 1 nH.
+   * - E4
+     - ``make model-cards`` stopped at the first corner whose model bench
+       missed any row, and wrote no card.
+     - medium
+     - The recipe writes a card from every corner's run whatever the bench's
+       verdict, and fails only when a run left no parameters.
+       model_compression_error_db has two recorded attempts and stays
+       listed.
+     - ``tests/test_model_card.py``, which runs the recipe with a stand-in
+       for the run that exits 1 as for a missed row, and with one corner
+       that leaves no run.
+   * - E5
+     - The datasheet's model section left out the ground of the gnd
+       terminal, the bonds inside the fit, where pre_osdi goes and the
+       source temperature of the noise figure, and its example matched no
+       corner. Ratings said "deliver" of an available power.
+     - low
+     - Each stated once in the model section, with a worked example from
+       this release's card of ss_hot. Ratings are given in available power,
+       rounded down, and maximum times rounded up.
+     - reading of the datasheet, the model example deck and its test.
+   * - T1
+     - A thin-oxide Sg with its gate at ENB holds the supply plus the swing
+       of G1 and S1 across its own oxide, at any width, and the stress bench
+       listed its devices by hand.
+     - high
+     - Sg is thick oxide (T6). The stress benches read every MOS of the
+       cells from one list, on all four terminals, thin devices against
+       2.0 V and Sg against 5.0 V.
+     - stress, edges, transmit and ramp rows at every corner,
+       ``tests/test_stress_devices.py``, which resolves every MOS of the
+       cells to the nets that the list names.
+   * - T2
+     - Moving Ld into the input side's parent would break the model's
+       output fit.
+     - high
+     - Ld sits in ``lna_output``, the schematic parent of the drawn
+       ``output_match``, which the model decks use.
+     - model_s21_error_db and the model rows at every corner.
+   * - T3
+     - Scasb of a few kohm leaves a time constant of tens of nanoseconds.
+     - medium
+     - Scasb of 4 um, about 150 ohm.
+     - entry_charge_ratio at every corner.
+   * - T4
+     - A transmit tone present while EN switches had no budget.
+     - medium
+     - The datasheet states that the power-down rating holds from 50 ns
+       after EN falls until EN rises, and the amplifying rating otherwise.
+     - transmit_stress_v and transmit_thick_stress_v at every corner.
+   * - T5
+     - The budgets of 2.40 dB and 13.0 dB had no margin for Sg and the
+       leaves' wiring.
+     - low
+     - Budgets of 2.50 dB and 12.6 dB at nominal bonds, with Sg's cost
+       stated, and every leaf's row run on the whole IP.
+     - s21_budget_db and nf_band_budget_db at every corner, the studies of
+       the input switch.
+   * - T6
+     - A gate resistor on a thin-oxide Sg still leaves 2.08 V from gate to
+       body, and a thick Sg wired straight to ENB pumps ENB with the tone.
+     - high
+     - Sg is a thick-oxide nfet_g5v0d10v5 at L = 0.5 um with 20 kohm from ENB
+       to its gate.
+     - the stress rows with the body terminals, transmit_stress_v on the
+       devices on ENB.
+   * - S11
+     - Sg drawn at 200 um cost more S21 and noise figure on the extracted
+       leaves than on the schematic, because its drain junctions and its
+       stripes add capacitance at G1, and the match moved off centre.
+     - medium
+     - Sg at 140 um, which holds the peak VGS of M1 at 0.40 V at ss_hot with
+       +5 dBm (schematic), and the match recentred on the extracted leaves
+       (Lg 7 nH, Ls 0.45 nH).
+     - s21_budget_db, nf_band_budget_db, ``make study-input_switch_200um``,
+       ``make study-no_input_switch``, ``make
+       study-release4_input_match``, ``make study-input_switch_swing``.
+   * - S12
+     - With the clamp's gate on ENB, node X floated with the tank after EN
+       rose while CASB was still low, and a -10 dBm tone swung it below VSS,
+       2.05 V across M2 at ff_cold on the schematic.
+     - high
+     - The clamp's gate is HOLD, the inverse of CASB, with 1 pF to VSS, so
+       X stays clamped until the cascode is up, and on entry the clamp closes
+       only once M2 is off.
+     - edge_stress_v at every corner, ``make study-clamp_on_enb``.
+   * - S13
+     - The entry bench first ran its charge with the tone and its fine time
+       grid, which made it the longest run of the sign-off, and a repeating
+       PWL grid cannot end on its own.
+     - low
+     - The charge comes from a quiet run with no grid (entry), and the device
+       voltages from their own bench (edges), whose first grid is stopped by
+       moving its delay out of the run.
+     - the CI run time, recorded with the release.

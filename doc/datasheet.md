@@ -1,8 +1,10 @@
 # cacao-tank 2.4 GHz low-noise amplifier
 
-cacao-tank is the receive front end of a wireless microcontroller for the 2.400 to 2.4835 GHz band. It is hard IP in SKY130, built from nfet_01v8 devices, the PDK's MIM capacitors and poly resistors, and lumped coils with a Q of 10 at 2.44 GHz that lie outside the drawn core. M1 is an inductively degenerated common-source device, matched to 50 ohm by Lg and Ls, and M2 is its common-gate cascode. A series Lr-Cr branch from the drain of M1 (node X) to ground resonates the capacitance of node X at the carrier, so that node X takes no signal current and the noise of M2 is suppressed. An L-C network, tuned to resonance and loaded by a de-Q resistor, couples the drain of M2 to the 50 ohm output. A current mirror fed from IREF biases M1, a resistive divider biases the gate of M2, and a damped decap from VDD to VSS keeps the amplifier stable and its gain steady on its supply bonds.
+cacao-tank is the receive front end of a wireless microcontroller for the 2.400 to 2.4835 GHz band. It is hard IP in SKY130, built from nfet_01v8 devices, the PDK's MIM capacitors and poly resistors, and lumped coils with a Q of 10 at 2.44 GHz. M1 is an inductively degenerated common-source device, matched to 50 ohm by Lg and Ls, and M2 is its common-gate cascode. A series Lr-Cr branch from the drain of M1 (node X) to ground resonates the capacitance of node X at the carrier, so that node X takes no signal current and the noise of M2 is suppressed. An L-C network, tuned to resonance and loaded by a de-Q resistor, couples the drain of M2 to the 50 ohm output. A current mirror fed from IREF biases M1, a resistive divider biases the gate of M2, and a damped decap from VDD to VSS keeps the amplifier stable and its gain steady on its supply bonds.
 
-Every figure in this datasheet names the run that made it and says whether it comes from the extracted layout (the drawn core extracted by Magic with the other cells as SPICE), the schematic, or the behavioural model.
+Every on-chip device is drawn, in four leaf cells, so the integrator draws only the coils and the routes from the leaves to the coils and pads. In power-down the input switch Sg holds the gate of M1 on its source, so that a transmitter sharing the antenna pin can drive the input while the receiver sleeps.
+
+Every figure in this datasheet names the run that made it and says whether it comes from the extracted layout (the four leaves extracted by Magic, capacitance only, with the coils and the estimates of `cells/lna.spice` as SPICE), the schematic, or the behavioural model.
 
 ## Block diagram
 
@@ -13,27 +15,31 @@ Every figure in this datasheet names the run that made it and says whether it co
                                   |                  (79 pF, 1.3 ohm)
                      D2 ----------+---- Cout -- RFOUT        |
                                   M2 -- Rg2 -- bypass -- Rdeq -- 150 pH -- CASB
-                                  |              |                (cascode_bias: Sdiv, divider)
+                                  |              |                (cascode_bias: Sdiv, Scasb, divider)
                                   |            Cbyp -- VSS
                      X  ----------+---- Lr ---- Cr ---- VSS
+                                  |   clamp (HOLD) to VSS
                                   |
-   RFIN -- Lg -- Cin -- Rgate -- G1 M1
-                                 |  |
-                                 Rb S1 -- Ls -- RFGND
-                                 |
-   IREF -- Sref -------------- mirror -- Mb (diode), Spd to VSS
+   RFIN -- Lg -- Rgate -- IN -- Cin -- G1 M1
+                                      |  |
+                                      |  S1 -- Ls -- RFGND
+                                      Sg (ENB) from G1 to S1
+                                      Rb
+                                      |
+   IREF -- Sref -------------------- mirror -- Mb (diode), Spd to VSS
 
-   EN -- inverter (cascode_bias) -- ENB, the gate of Sref, Spd and Sdiv
+   EN -- filter, inverter -- ENB, the gate of Sref, Spd, Sdiv, Scasb and Sg
+   CASB -- inverter -- HOLD, the gate of the tank clamp
 ```
 
 | Block | Cell | Contents |
 |---|---|---|
-| input match | `lna_front` in `cells/lna.spice` | Lg 8 nH, Cin 5.0 pF (three MIM units), Ls 0.55 nH |
-| core (drawn) | `lna_core` | M1 and M2 (90 fingers of 3.5 um at 0.15 um), Cr 10.1 pF, Mb (1:45), Rb, the M2 gate bypass (2.5 pF) with Rdeq 10 ohm and Rg2 12 ohm, Sref and Spd |
-| interstage tank | `lna_front` | Lr 6 nH, with Cr in the core, and a 40 um nfet that clamps node X to VSS in power-down |
-| cascode gate bias | `cascode_bias` | poly divider to 0.94 VDD with Sdiv at VDD, 10.1 pF bypass, the enable inverter with 10 kohm and 0.5 pF on EN and 1 pF on ENB |
-| output match | `output_match` | Ld 5.2 nH, Rload 240 ohm, Cout 0.88 pF |
-| supply decoupling | `supply_decap` | 79 pF of MIM through 1.3 ohm |
+| input match | `lna_front` in `cells/lna.spice` | Lg 7 nH and Ls 0.45 nH, with the gate resistance estimate |
+| core (drawn) | `lna_core` | M1 and M2 (90 fingers of 3.5 um at 0.15 um), Cin 5.0 pF (three MIM units), Cr 10.1 pF, Mb (1:45), Rb, the M2 gate bypass (2.5 pF) with Rdeq 10 ohm and Rg2 12 ohm, Sref, Spd, Sg (140 um thick-oxide nfet with 20 kohm to its gate) and the 40 um tank clamp |
+| interstage tank | `lna_front` | Lr 6 nH, with Cr and the clamp in the core |
+| cascode gate bias (drawn) | `cascode_bias` | poly divider to 0.94 VDD with Sdiv at VDD, Scasb from CASB to VSS, 10.1 pF bypass, the enable inverter with 10 kohm and 0.5 pF on EN and 1 pF on ENB, and the HOLD inverter from CASB with 1 pF on HOLD |
+| output match | `lna_output` in `cells/lna.spice`, with `output_match` (drawn) | Ld 5.2 nH, with Rload 240 ohm and Cout 0.88 pF in the drawn leaf |
+| supply decoupling (drawn) | `supply_decap` | 79 pF of MIM through 1.3 ohm |
 
 ## Ports
 
@@ -71,6 +77,7 @@ The IP contains no ESD protection, and RFIN, the node between Lg and Cin, and RF
 | VDD bond inductance | 0 | 0.5 | 1 | nH |
 | source and load impedance | | 50 | | ohm |
 | pad capacitance at RFIN and RFOUT | | 150 | | fF |
+| supply rise time, 0 to VDD | 50 | | | ns |
 
 The characteristics hold at the four sign-off corners:
 
@@ -125,22 +132,21 @@ The noise figure is the standard one, with the source at 290 K at every corner. 
 
 ## Power-down
 
-EN low opens Sref, so the reference and its source impedance no longer reach the mirror, closes Spd, which pulls the mirror and, through Rb, the gate of M1 to VSS, and opens Sdiv, so that the divider draws nothing and CASB and node X fall to VSS. D2 and IREF then sit at VDD. Every current from the supply counts in the off current, the reference branch included. The wake bench reads it from a transient after the nodes have settled, and the wake-up time runs from EN's 50 % point to the time after which the output of a -40 dBm tone stays within 0.5 dB of its final value.
+EN low puts the amplifier in power-down. ENB then opens Sref, so the reference and its source impedance no longer reach the mirror, closes Spd, which pulls the mirror and, through Rb, the gate of M1 to VSS, opens Sdiv, so that the divider draws nothing, and closes Scasb, which pulls CASB and the gate of M2 to VSS within a few nanoseconds. Sg closes from G1 to S1, so that VGS of M1 stays near zero with a tone at RFIN. HOLD, the inverse of CASB, closes the tank clamp on node X once CASB has fallen, and keeps it closed after EN rises until CASB has lifted the cascode again, because node X would otherwise float with the tank while a tone swings it. D2 and IREF then sit at VDD. Every current from the supply counts in the off current, the reference branch included. The wake bench reads it from a transient after the nodes have settled, and the wake-up time runs from EN's 50 % point to the time after which the output of a -40 dBm tone stays within 0.5 dB of its final value. The entry bench integrates the supply current for 1 us after EN falls, less the off current, and holds it to the charge of 100 ns of amplifying at the same corner, so that any power-down saves charge.
 
 <!-- table power_down: generated by python3 doc/characteristics.py --write -->
-| Characteristic | Limit | Min | Typ | Max | Unit | From |
-|---|---|---|---|---|---|---|
-| supply current in power-down, reference branch included | 1 max | 0.00065 | 0.004 | 0.008 | uA | extracted |
-| wake-up, EN rising to S21 within 0.5 dB of its final value | 1000 max | 347 | 483 | 635 | ns | extracted |
-| wake-up, EN rising to S21 within 0.1 dB of its final value | record | 481 | 666 | 870 | ns | extracted |
-| S21 at 2.44 GHz in power-down | record | -31.9 | -31.5 | -31.1 | dB | extracted |
-| largest VGS, VGD or VDS of any device, -10 dBm input, amplifying | 2 max | 1.63 | 1.81 | 1.99 | V | extracted |
-| largest VGS, VGD or VDS of any device, -10 dBm input, power-down | 2 max | 1.63 | 1.81 | 1.99 | V | extracted |
 <!-- end of table power_down -->
 
-In power-down the input looks into the off amplifier, so S11 over the band is -3.1 to -3.0 dB at the four corners (`signoff sim signoff/lna.toml sp --corner CORNER --at enable=0`, extracted layout), which a transmitter sharing the antenna pin sees. The off current is a few nanoamps, set by the leakage of the devices that hold the supply, and binds at ss_hot among the corners. At the fast and hot crossings of process and temperature it rises to 0.48 uA at 1.62 V and 0.96 uA at 1.98 V (`make crossings`, extracted layout), because the tank clamp holds the source of M2 at VSS and the whole width of M2 leaks with the supply across it.
+In power-down the input looks into Lg, Cin and the closed Sg, and reflects most of a tone. The small-signal impedance comes from the sp bench at `enable=0`, and the impedance at +5 dBm from the fundamentals of the pad voltage and the source current in the transmit bench, both at the pad with its 150 fF. A transmitter that shares the antenna pin sees that impedance. The off current is a few nanoamps, set by the leakage of the devices that hold the supply, and binds at ss_hot among the corners.
 
 When EN rises, the reference charges the 2.5 pF mirror bypass through Sref and the gate of M1 follows through Rb into Cin and its own gate capacitance. The output stays far below its final level while G1 climbs to threshold, and then settles with the time constant of Rb into Cin and Cgs1, so the wake-up is longest at ss_hot and ss_cold. EN must be driven at all times, from VSS to VDD. A 10 kohm resistor and 0.5 pF to VSS filter it on chip, a time constant of 5 ns, short against the wake-up.
+
+### Device voltages
+
+Every MOS of the leaves is read on all four terminals, and the largest of |VGS|, |VGD|, |VDS| and |VGB| is held to 2.0 V for the thin-oxide devices (the supply's maximum of 1.98 V and 20 mV of ripple) and to 5.0 V for Sg, a thick-oxide nfet_g5v0d10v5. The benches read the peaks on a uniform time step of 5 ps or less, after the nodes have settled, as the note on device voltages describes.
+
+<!-- table stress: generated by python3 doc/characteristics.py --write -->
+<!-- end of table stress -->
 
 ## In the package
 
@@ -177,9 +183,11 @@ The rows hold with the reference at both ends of its range at tt (same run):
 
 ## Behavioural model
 
-`model/lna.va` is a Verilog-A model of the amplifier for system simulation, compiled by OpenVAF (`make model`) and loaded into ngspice with `pre_osdi` or `osdi`. It is instanced as `nlna rfin rfout gnd lna_model` with a `.model lna_model lna` card that holds the parameters of one corner. Its input is a series R-L-C whose resistance is noiseless. The voltage v on its capacitor drives an output current g1·v + g3·v³ into a parallel Rp-Lp-Cp tank, which couples to the output through a series Cs. One white noise current at the input, in parallel with the port, sets the noise figure, which is therefore flat over the band. Every parameter is given below in the unit that the model takes, so the noise current of 14 pA/√Hz is typed as `noise_current=14e-12`. `make model-cards` writes a card for each corner into `build/model/cards/`, and `model/example.sp` loads one and prints the noise figure and S21 at 2.44 GHz.
+`model/lna.va` is a Verilog-A model of the amplifier for system simulation, compiled by OpenVAF (`make model`). It is instanced as `nlna rfin rfout gnd lna_model` with a `.model lna_model lna` card that holds the parameters of one corner. Its input is a series R-L-C whose resistance is noiseless. The voltage v on its capacitor drives an output current g1·v + g3·v³ into a parallel Rp-Lp-Cp tank, which couples to the output through a series Cs. One white noise current at the input, in parallel with the port, sets the noise figure, which is therefore flat over the band. Every parameter is given below in the unit that the model takes. For example, the card of ss_hot from this release's run holds a noise current of NOISE_SS_HOT, typed as `noise_current=NOISE_SS_HOT_TYPED`. `make model-cards` writes a card for each corner into `build/model/cards/`, and `model/example.sp` loads one and prints the noise figure and S21 at 2.44 GHz.
 
-The sign-off's model bench fits the parameters at each corner from block runs of the extracted core and compares the model with the whole amplifier. The fit is described in the design note on the behavioural model. The model holds the amplifier without its pads, so the pads of 150 fF belong in the test circuit, as in the benches. Its S22 is that of the output match without the drain of M2, so S22 should be taken from the Touchstone files.
+The compiled model must be loaded before the circuit is read, so `pre_osdi build/model/lna.osdi` goes at the top of the deck's `.control` section, ahead of any analysis, as in `model/example.sp` (or `osdi` in a `.spiceinit`). The gnd terminal stands for the board ground. The fit was made on the whole amplifier with its nominal bonds (0.2 nH from RFGND and from VSS to board ground, 0.5 nH from the board supply to VDD), so those bonds are already in the parameters and must not be added to the test circuit again. The noise figure is the standard one, with the source at 290 K. A deck that reads it as ngspice's own figure from a noisy source resistor takes the source at the simulation temperature instead, and then differs by that temperature's ratio to 290 K in the added noise, so the source and load resistors are made noiseless (`noisy=0`) and F is taken as 1 + inoise²/(4·k·290 K·50 ohm), as the example deck does.
+
+The sign-off's model bench fits the parameters at each corner from block runs of the extracted leaves and compares the model with the whole amplifier. The fit is described in the design note on the behavioural model. The model holds the amplifier without its pads, so the pads of 150 fF belong in the test circuit, as in the benches. Its S22 is that of the output match without the drain of M2, so S22 should be taken from the Touchstone files.
 
 The model's parameters at each corner, from the same run (`parameters.txt` in `build/signoff/lna/spec/model/CORNER/`):
 
@@ -227,9 +235,34 @@ The compression curves are those of the front end driving the output match (the 
 
 ## Layout
 
-The drawn core (`lna_core`) measures 225.5 by 71.9 um (16200 um²) and holds M1, M2, Cr, the mirror, Rb, the gate bypass of M2 and its resistors, and the switches Sref and Spd. The coils, Cin, the tank clamp, the cascode divider with Sdiv and the enable inverter, the output match and the supply decap lie outside it. It is drawn by `layout/lna_core.tcl` from the PDK's device generators, and `signoff run signoff/lna_core.toml` finds it clean in DRC and matched in LVS.
+The IP is delivered as four leaf cells, each drawn by its own script in `layout/` from the PDK's device generators, with a LEF abstract written by `make layout`. Each is clean in DRC, matches its schematic in LVS and passes the LEF check in its own configuration (`signoff run signoff/LEAF.toml`), and the amplifier's rows are simulated on all four extracted together. The sizes are those of the LEF abstracts, and the areas those of the sign-off runs, which take the GDS bounding box with the tap implant 0.125 um past the substrate ring.
 
-![Drawn core, generated by make layout-plot from build/layout/lna_core.gds](images/lna_core_layout.png)
+| Leaf | Width | Height | Area | Ports, in order |
+|---|---|---|---|---|
+| `lna_core` | 225.25 um | 102.86 um | 23251 um² | IN, S1, X, T, D2, CASB, IREF, ENB, HOLD, VSS |
+| `cascode_bias` | 131.84 um | 99.22 um | 13139 um² | VDD, CASB, EN, ENB, HOLD, VSS |
+| `output_match` | 33.76 um | 27.10 um | 915 um² | VDD, D2, RFOUT, VSS |
+| `supply_decap` | 249.42 um | 260.80 um | 65049 um² | VDD, VSS |
+| all four | | | 102354 um² | |
+
+The leaves are placed as below, with the bias leaf and the output match 10 um above the core, each over the core's ports that it meets, and the decap 10 um left of the bias leaf. The coils lie outside this floorplan. Drawing the whole IP as one macro, with its routes and a top-level LVS, is not part of this release.
+
+![The four leaves in their floorplan, generated by layout/plot.py (make layout-plot) from build/layout/*.gds](images/floorplan.png)
+
+`cells/lna.spice` keeps the routes between the leaves and to the coils as capacitance estimates, each the allowance for a route of 2 um wide metal 3 over substrate at 0.107 fF/um (12.37 aF/um² and 40.99 aF/um an edge):
+
+| Route | In the floorplan | Estimate | Allowance |
+|---|---|---|---|
+| CASB, bias leaf to core | 10 um, ports aligned | 3 fF | 28 um |
+| ENB, bias leaf to core | about 18 um | 5 fF | 47 um |
+| HOLD, bias leaf to core | about 19 um | 5 fF | 47 um |
+| D2, core to output match and Ld | 10 um to the match, the rest to the coil | 10 fF | 94 um |
+| IN to Lg | to the coil | 10 fF | 94 um |
+| S1 to Ls | to the coil | 5 fF | 47 um |
+| X to Lr | to the coil | 10 fF | 94 um |
+| T to Lr | to the coil | 5 fF | 47 um |
+
+The 150 pH of the CASB route, the gate resistance of M1 (1.9 ohm, ahead of the IN port) and the resistance of the S1 strap (0.21 ohm) stay in `cells/lna.spice` as estimates from the drawn geometry, because the extraction gives capacitance only.
 
 ## Touchstone data
 
@@ -243,8 +276,8 @@ The interstage tank comes from a published single-stage cascode LNA at 11 GHz in
 |---|---|---|---|
 | M1 and M2 | 57 × 2 um at 0.18 um | 90 fingers of 3.5 um (315 um) at 0.15 um | At a quarter of the carrier the gate must be wider, so that its capacitance sets a moderate input Q with Lg of a few nH. |
 | bias of M1 | near the peak fT of 52 GHz, backed off slightly (gate at 1.05 V) | 14.6 uA/um, fT of 24.0 GHz against a peak of 57.4 GHz at 294 uA/um (ft bench, tt) | At 2.44 GHz an fT of about ten times the carrier keeps the noise figure near 2 dB, and the peak would take some 90 mA in this width, far beyond the 12 mW of supply power. |
-| Lg | 1 nH | 8 nH | Resonates the input at 2.44 GHz, centred on the extracted core. |
-| Ls | 250 pH | 0.55 nH, plus the 0.2 nH of the RFGND bond | Sets the real part of the input impedance with the lower fT, the loss of Lg and the gate resistance. |
+| Lg | 1 nH | 7 nH | Resonates the input at 2.44 GHz, centred on the extracted leaves. |
+| Ls | 250 pH | 0.45 nH, plus the 0.2 nH of the RFGND bond | Sets the real part of the input impedance with the lower fT, the loss of Lg and the gate resistance. |
 | Lr | 1.11 nH | 6 nH | Resonates the 0.76 pF of node X at 2.44 GHz. |
 | Cr | a coupling capacitor | 10.1 pF (six MIM units) | Blocks DC and places the series resonance with Lr near 0.65 GHz, well below the band. |
 | gate of M2 | 10 ohm for an estimated 150 pH | 10 ohm for the same 150 pH, a 2.5 pF bypass at the gate and 12 ohm to the fingers | The wider M2 resonated with the 150 pH near 20 GHz (K of 0.54 at tt, `make study-first_gate_loop`, schematic), so the gate is held by a local bypass and the route behind it is damped. |
