@@ -1,9 +1,10 @@
 Device voltages under a large input
 ===================================
 
-Every device of the amplifier is a 1.8 V nfet_01v8 or pfet_01v8, and its
-largest terminal voltages are held to 2.0 V, the supply's maximum of 1.98 V
-and 20 mV for the tone's ripple on a rail. The radio's own transmitter can
+Every device of the amplifier but one is a 1.8 V nfet_01v8 or pfet_01v8, and
+its largest terminal voltages are held to 2.0 V, the supply's maximum of
+1.98 V and 20 mV for the tone's ripple on a rail. The input switch Sg is a
+thick-oxide nfet_g5v0d10v5 and is held to its own 5.0 V. The radio's own transmitter can
 share the antenna pin while the IP is powered down, so the limit applies in
 both states.
 
@@ -19,26 +20,21 @@ from 2.8 us, after the gate of M1 has followed the tone's rectified current
 through Rb for ten time constants. A PWL source places a breakpoint every 5 ps
 from 2.79 us, so that the largest step in the window is 2.7 ps.
 
-``python3 -m rfmeasure stress`` takes each device's drain, gate and source as
-node vectors, because the extracted core renumbers its devices. It prints the
-largest \|VGS\|, \|VGD\| and \|VDS\| of each device over the window, the largest of
-each over all devices and the largest of all (``stress_max_v``). It refuses a
-window with a step above 5 ps, and a window whose two halves differ on any
-peak by more than 10 mV.
-
-==============  ============  ============  ============  =================
-Device          Drain         Gate          Source        Printed as
-==============  ============  ============  ============  =================
-M1              x             g1            s1            m1\_...
-M2              d2            g2            x             m2\_...
-Mb              mirror        mirror        vss           mb\_...
-Sref (pfet)     mirror        enb           iref          sref\_...
-Spd             mirror        enb           vss           spd\_...
-Sdiv (pfet)     top           enb           vdd           sdiv\_...
-inverter pfet   enb           en_filtered   vdd           inverter_pfet\_...
-inverter nfet   enb           en_filtered   vss           inverter_nfet\_...
-tank clamp      x             enb           vss           tank_clamp\_...
-==============  ============  ============  ============  =================
+``python3 -m rfmeasure stress`` reads the devices from ``benches/devices.txt``,
+one line a device with its oxide and the node vectors of its drain, gate,
+source and body, because the extracted leaves renumber their devices. The list
+holds every MOS of the cells, and ``tests/test_stress_devices.py`` resolves
+each MOS instance of the cells through the hierarchy to the nets that the
+list must name, so a device added to a cell and left out of the list, or
+listed on the wrong net, fails the tests. The measurement prints the largest
+\|VGS\|, \|VGD\|, \|VDS\| and \|VGB\| of each device over the window, the largest
+of each over the thin-oxide devices, their largest of all
+(``stress_max_v``) and the largest of the thick-oxide devices
+(``thick_stress_max_v``). Gate to body counts because a switch whose gate sits
+at the supply over a body at VSS holds it across its oxide even when its
+channel follows the tone. It refuses a window with a step above 5 ps, and a
+window whose two halves differ on any peak by more than 10 mV. The edges,
+transmit and ramp benches use the same list and measurement.
 
 The rows ``stress_amplifying_v`` and ``stress_power_down_v`` (project's own)
 hold ``stress.stress_max_v`` to 2.0 V at every corner with ``enable`` at 1
