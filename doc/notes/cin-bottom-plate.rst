@@ -38,3 +38,11 @@ it. The rows s11_band_cin_bottom_typical_db and s11_band_cin_bottom_db hold
 S11 with no bottom plate and with twice the estimate. The estimate is tied
 straight to VSS with no substrate resistance, which is the pessimistic case
 for stability.
+
+Drawn Cin
+---------
+
+Cin is now drawn in ``lna_core``, with its bottom plates on the IN port, so
+Magic extracts the bottom plates and their route inside the core, and the
+estimate and its two rows are gone. Only the route from Lg to IN stays as an
+estimate (``cwire_in``, 10 fF).
