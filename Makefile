@@ -179,7 +179,7 @@ ABSOLUTE_MAX_NETLIST ?=
 absolute-max: model $(if $(ABSOLUTE_MAX_NETLIST),,layout)
 	mkdir -p build/studies
 	@for corner in $$(echo $(ABSOLUTE_MAX_CORNERS) | tr , ' '); do \
-	    signoff sim signoff/lna.toml stress --corner $$corner $(ABSOLUTE_MAX_NETLIST) -j 4 \
+	    signoff sim signoff/lna.toml stress --corner $$corner $(ABSOLUTE_MAX_NETLIST) -j 8 \
 	        --at enable=1,0 --at tone_dbm=$(ABSOLUTE_MAX_LEVELS) --out build/studies/absolute_max.$$corner; \
 	done > build/studies/absolute_max.log 2>&1; \
 	{ $(PYTHON) -m rfmeasure.absolute_max build/studies/absolute_max.log --corners $(ABSOLUTE_MAX_CORNERS) \

@@ -15,7 +15,7 @@ vsource source 0 dc 0 sin(0 {tone} 2.44e9 1.3u)
 rsource source rfin_pad 50
 rload rfout_pad 0 50
 
-* a breakpoint every 4 ps for 60 ns from each edge of en
+* a breakpoint every 4 ps for 100 ns from the fall of en and 60 ns from its rise
 * the gates of m1 and m2 are still discharging at the end of the entry window,
 * so only the peaks of 1 V or more, which the rails set, must have settled, where the device voltages are read
 * the first grid is stopped by moving its delay out of the run, since a
@@ -28,7 +28,7 @@ rgrid_wake grid_wake 0 1k
 * the stop condition must be deleted before resume, or it halts the run again
 .control
 set filetype=ascii
-stop when time > 2.061u
+stop when time > 2.101u
 tran 1n 2.46u
 alter vgrid td = 1
 delete all

@@ -6,10 +6,10 @@ devices must hold their 2.0 V while VDD rises. The VDD bond rings with the
 79 pF decap and the other capacitance on VDD, and a fast ramp overshoots.
 The ramp bench (``benches/ramp.sp``) ramps the supply linearly from 0 to VDD
 in ``rise_time`` with EN following it and no input, and reads every device
-of the stress list on a 4 ps grid from the start of the ramp to 150 ns after
+of the stress list on a 4 ps grid from the start of the ramp to 200 ns after
 it. The bias of M1 is still rising through Rb at the end of that window,
 so only the peaks above 1.5 V, which the rails set, must agree between the
-two halves of its last 35 ns.
+two halves of its last 40 ns.
 
 The fastest ramps fail at ff_cold, where the supply is highest. On the
 schematic (``signoff sim signoff/lna.toml ramp --corner ff_cold --schematic

@@ -89,7 +89,7 @@ Each bench is a plain ngspice deck in `benches/`, with 50 ohm ports at the pads,
 | wake | power-up with EN low, the off current over two windows once the nodes have settled, then EN raised in 1 ns with a -40 dBm tone | off_current_ua, the settled node voltages, wake_up_ns, wake_up_01_ns |
 | stress | a -10 dBm tone from settled nodes, amplifying (`enable=1`) or in power-down (`enable=0`), read on a uniform fine step | the largest VGS, VGD, VDS and VGB of every MOS in `benches/devices.txt`, stress_max_v (thin oxide) and thick_stress_max_v (Sg) |
 | entry | power-up, then EN lowered at 2.0 us with no input | entry_charge_ratio, entry_charge_nc, off_current_entry_ua |
-| edges | EN lowered and raised again under a -10 dBm tone, read for 60 ns on a 4 ps grid after each edge | edge_stress_max_v, edge_thick_stress_max_v |
+| edges | EN lowered and raised again under a -10 dBm tone, read on a 4 ps grid for 100 ns after the fall and 60 ns after the rise | edge_stress_max_v, edge_thick_stress_max_v |
 | transmit | EN lowered at 2.0 us, then a +5 dBm tone from 50 ns later | stress_max_v, thick_stress_max_v, z_in_real_ohm, z_in_imag_ohm |
 | ramp | a linear supply ramp of 50 ns with EN following, read on a 4 ps grid | stress_max_v, thick_stress_max_v |
 | ft | operating point and a VGS sweep of one finger of M1 at the core's VDS and VSB | ft_bias_ghz, ft_peak_ghz, density_bias_ua_um, density_peak_ua_um |
