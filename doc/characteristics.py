@@ -78,7 +78,7 @@ POWER_DOWN = [
     ("wake-up, EN rising to S21 within 0.5 dB of its final value", "wake_up_ns", "ns", 0),
     ("wake-up, EN rising to S21 within 0.1 dB of its final value", "wake_up_01_ns", "ns", 0),
     ("S21 at 2.44 GHz in power-down", "s21_power_down_db", "dB", 1),
-    ("S11 at 2.44 GHz in power-down, worst over the band", "s11_band_power_down_db", "dB", 1),
+    ("S11 in power-down, worst over the band", "s11_band_power_down_db", "dB", 1),
     ("input impedance in power-down, real part, small-signal", "z_in_real_power_down_ohm", "ohm", 0),
     ("input impedance in power-down, imaginary part, small-signal", "z_in_imag_power_down_ohm", "ohm", 0),
     ("input impedance in power-down, real part, +5 dBm", "z_in_real_power_down_5dbm_ohm", "ohm", 0),

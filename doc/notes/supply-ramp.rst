@@ -30,4 +30,6 @@ the whole of VDD against ENB at VSS while VDD overshoots its final value (at
 datasheet therefore states a least rise time of 50 ns, which leaves 12 mV on
 the schematic at the 1 nH end of the bond range, and the row
 ramp_stress_v holds it at ff_cold with no VDD bond and with 1 nH on the
-extracted leaves.
+extracted leaves. On the extracted leaves
+the row reads 1.982 V with no VDD bond and 1.988 V with 1 nH (``make
+signoff`` of this release, as ``.ci/run`` ran it on a clean clone).
