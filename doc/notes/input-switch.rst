@@ -43,10 +43,31 @@ At 100 um the peak at ss_hot reaches the threshold region of M1, so M1
 conducts on the peaks and drives node X. 140 um keeps the peak more than
 0.1 V lower.
 
-The first layout drew Sg at 200 um. On the extracted leaves it cost far more
-than the schematic had shown, because the drawn switch adds its drain
-junctions and the coupling of its source and drain stripes to G1 (the
-extracted G1 to S1 capacitance rose from 33 to 54 fF), and the input match
-moved off centre. The figures before and after that change are in the table
-below. Sg was narrowed to 140 um and the input match recentred on the
+The first layout drew Sg at 200 um. On the extracted leaves it missed the noise
+budget, because the drawn switch adds its drain
+junctions and the coupling of its source and drain stripes to G1, and the
+input match moved off centre. The figures before and after that change are in the table
+below. The extracted G1 to S1 capacitance rose from 33 to 54 fF against the
+fourth release's core (``signoff extract`` of each). Sg was narrowed to 140 um and the input match recentred on the
 extracted leaves, from Lg 8 nH and Ls 0.55 nH to Lg 7 nH and Ls 0.45 nH.
+
+At ss_hot, which binds, on the extracted leaves (``make
+study-no_input_switch``, ``make study-input_switch_200um`` and ``make
+study-release4_input_match``, each a patch on the present design, and
+``make signoff`` of this release for the design itself):
+
+=====================================================  ========  ========
+Design                                                 S21       NF
+=====================================================  ========  ========
+no Sg, present match                                   13.41 dB  2.32 dB
+Sg of 200 um, present match                            12.58 dB  2.55 dB
+Sg of 140 um, match of the fourth release (8, 0.55 nH)  12.17 dB  2.68 dB
+Sg of 140 um, present match (7, 0.45 nH), this release 12.84 dB  2.47 dB
+=====================================================  ========  ========
+
+At tt the same four give 13.77, 12.99, 12.55 and 13.23 dB of S21 and 1.85,
+2.01, 2.14 and 1.96 dB of noise figure. The present match without Sg is
+mismatched (S11 of -11.4 dB at ss_hot), because it was centred with Sg in
+place, so the first row understates what Sg costs at its own best match.
+The budgets of 12.6 dB and 2.50 dB hold with 140 um, and the 200 um switch
+misses the noise budget by 0.05 dB at ss_hot.

@@ -95,9 +95,14 @@ The characteristics hold at the four sign-off corners:
 | supply VDD to VSS | | 1.98 | V |
 | EN and IREF | VSS | VDD | |
 | available input power at RFIN, amplifying | | -6 | dBm |
-| available input power at RFIN, in power-down | | -2 | dBm |
+| available input power at RFIN, in power-down, from 50 ns after EN falls until EN rises | | +5 | dBm |
+| supply rise time, 0 to VDD | 50 | | ns |
 
-Every device is a 1.8 V device and is held to 2.0 V across any two terminals, the supply's maximum of 1.98 V and 20 mV of ripple. The input ratings are the levels at which a device first reaches 2.0 V at the worst corner, ff_cold, rounded down to a whole dB (`make absolute-max`, schematic, tone raised in 2 dB steps from -12 to +8 dBm at every sign-off corner). At the other corners the first device reaches 2.0 V between 0.1 and 2.2 dBm amplifying and between 4.5 and 4.7 dBm in power-down. At ff_cold the switches that hold the whole supply start only a few millivolts below 2.0 V, so the input ratings there are set by the ripple that the tone adds to the rails. The radio's own transmitter may share the antenna pin while the IP is powered down, and it must not deliver more than the power-down rating to RFIN.
+Every thin-oxide device is held to 2.0 V across any two of its terminals, gate to body included (the supply's maximum of 1.98 V and 20 mV of ripple), and the thick-oxide input switch Sg to 5.0 V. Each input rating is an available power from 50 ohm at which every device stays within its limit at every corner, rounded down to a whole dB.
+
+Amplifying, a device first reaches 2.0 V at -5.0 dBm at ff_cold (1.998 V at -6 dBm and 2.001 V at -4 dBm, `make absolute-max ABSOLUTE_MAX_CORNERS=ff_cold`, extracted layout), so the rating is -6 dBm. In power-down with settled nodes the thin devices stay at 1.990 V or less and Sg at 2.19 V or less up to +10 dBm, the top of that sweep, at ff_cold. The same target did not print its summary, because the amplifying runs at +6 dBm and above, far past the rating, did not settle within their window and gave no figure, so the crossing above is read from the runs' own figures. The sweep ran at ff_cold only, the corner that binds every stress row, and the other corners were not swept in this release.
+
+The power-down rating is the one that the transmit row holds at every corner: +5 dBm available at RFIN from 50 ns after EN falls, when the enable filter, the inverter and Sg have acted (1.985 V at most on the thin devices and 2.11 V on Sg, at ff_cold). The radio's transmitter may drive the shared antenna pin at up to +5 dBm available from 50 ns after EN falls until EN rises again, and it must stop before EN rises, because from then on the amplifying rating applies. The supply must take 50 ns or longer to rise from 0 to VDD, because a faster ramp rings the VDD bond past 2.0 V on the devices that hold the supply (the note on the supply ramp).
 
 ## Electrical characteristics
 
