@@ -101,7 +101,7 @@ Each bench is a plain ngspice deck in `benches/`, with 50 ohm ports at the pads,
 | ft | operating point and a VGS sweep of one finger of M1 at the core's VDS and VSB | ft_bias_ghz, ft_peak_ghz, density_bias_ua_um, density_peak_ua_um |
 | model | command bench (`python3 -m rfmeasure.model`): block decks in `model/`, the fit, and the model's sp, noise and two-tone runs | s21_error_db, s11_band_error_db, nf_band_error_db, compression_error_db, iip3_dbm, p1db_dbm, and each model parameter |
 
-The extracted core renumbers its devices, so no bench probes a device of the amplifier. The op and ft benches read VDSAT, gm and the gate capacitance from their own replicas, each one finger of the extracted device, and the stress bench takes device voltages from node voltages. The noise figure is the standard one, F = 1 + inoise²/(4·k·290 K·50 ohm), with the source taken at 290 K at every corner. The transient gain is 20·log10(2·Vout/Vsource) from least-squares fits at 2.44 GHz.
+The extracted leaves renumber their devices, so no bench probes a device of the amplifier. The op and ft benches read VDSAT, gm and the gate capacitance from their own replicas, each one finger of the extracted device, and the stress benches take device voltages from node voltages. The noise figure is the standard one, F = 1 + inoise²/(4·k·290 K·50 ohm), with the source taken at 290 K at every corner. The transient gain is 20·log10(2·Vout/Vsource) from least-squares fits at 2.44 GHz.
 
 Extraction gives capacitance only, so `cells/lna.spice` keeps what it cannot give as estimates from the drawn geometry: the gate resistance of M1, the S1 strap, the 150 pH of the CASB route, and the routes between the leaves and to the coils, each from the floorplan in the datasheet's layout section.
 
