@@ -15,9 +15,10 @@ vsource source 0 dc 0 sin(0 {tone} 2.44e9 1.3u)
 rsource source rfin_pad 50
 rload rfout_pad 0 50
 
-* a breakpoint every 4 ps for 100 ns from the fall of en and 60 ns from its rise
+* a breakpoint every 4 ps for 100 ns from the fall of en and 60 ns from its
+* rise, where the device voltages are read
 * the gates of m1 and m2 are still discharging at the end of the entry window,
-* so only the peaks of 1 V or more, which the rails set, must have settled, where the device voltages are read
+* so only the peaks of 1 V or more, which the rails set, must have settled
 * the first grid is stopped by moving its delay out of the run, since a
 * repeating pwl has no end of its own
 vgrid grid 0 pwl(0 0 4p 1m 8p 0) td=1.999u r=0

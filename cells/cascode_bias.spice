@@ -34,7 +34,8 @@ xscasb casb enb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2
 * hold, high while casb is low, for the gate of the tank clamp
 * keeps node x clamped through a wake-up until casb has lifted the cascode.
 * released with enb, x floated with the tank while casb was still low, and a
-* -10 dBm tone swung it below vss under d2 (2.15 V across m2 at ff_cold)
+* -10 dBm tone swung it below vss under d2 (2.05 V across m2 at ff_cold on
+* the schematic, make study-clamp_on_enb)
 xholdp hold casb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1
 + ad=0.58 as=0.58 pd=2.58 ps=2.58
 xholdn hold casb vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
