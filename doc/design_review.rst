@@ -20,7 +20,8 @@ more places (S7 to S10). The fourth release was run in an integrator's hands
 on the extracted core (E1 to E5), and the plan of the fifth release, which
 draws every on-chip device and holds the input in power-down, had its own
 review on the schematic (T1 to T6). Building it changed the design in three
-more places (S11 to S13). Each finding names the test or run that covers it. Figures come from the extracted core in
+more places (S11 to S13), and two statements of its datasheet were narrowed
+(F1). Each finding names the test or run that covers it. Figures come from the extracted core in
 ``signoff run signoff/lna.toml`` unless the row says otherwise.
 
 .. list-table::
@@ -636,3 +637,10 @@ more places (S11 to S13). Each finding names the test or run that covers it. Fig
        voltages from their own bench (edges), whose first grid is stopped by
        moving its delay out of the run.
      - the CI run time, recorded with the release.
+   * - F1
+     - The datasheet held thin devices to 2.0 V on every terminal pair and
+       the off current to nanoamps, though M2's drain-body exceeds 2.0 V and
+       ff at 85 C gives 0.96 uA.
+     - medium
+     - Both narrowed.
+     - ``make crossings``, drain-body unread.

@@ -2,8 +2,10 @@ Device voltages under a large input
 ===================================
 
 Every device of the amplifier but one is a 1.8 V nfet_01v8 or pfet_01v8, and
-its largest terminal voltages are held to 2.0 V, the supply's maximum of
-1.98 V and 20 mV for the tone's ripple on a rail. The input switch Sg is a
+its voltages from gate to source, drain and body and from drain to source are
+held to 2.0 V, the supply's maximum of 1.98 V and 20 mV for the tone's ripple
+on a rail. Drain to body and source to body are not read. The input switch Sg
+is a
 thick-oxide nfet_g5v0d10v5 and is held to its own 5.0 V. The radio's own transmitter can
 share the antenna pin while the IP is powered down, so the limit applies in
 both states.

@@ -44,7 +44,8 @@ Settling
 --------
 
 The run is refused when the off current of the two windows differs by more
-than 10 nA, 1 % of the 1 uA row. The static current is a few nanoamps, and
+than 10 nA, 1 % of the 1 uA row. At the sign-off corners the static current
+is a few nanoamps, and
 its slow tail (CASB discharging its Sdiv leakage through the lower divider
 resistor) moves it by a fraction of a nanoamp between windows, which cannot
 move the verdict. A part still charging a floating node, such as node X in
