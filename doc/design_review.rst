@@ -640,7 +640,7 @@ more places (S11 to S13), and two statements of its datasheet were narrowed
    * - F1
      - The datasheet held thin devices to 2.0 V on every terminal pair and
        the off current to nanoamps, though M2's drain-body exceeds 2.0 V and
-       ff at 85 C gives 0.96 uA.
+       ff at 85 C gives 0.99 uA.
      - medium
      - Both narrowed.
      - ``make crossings``, drain-body unread.

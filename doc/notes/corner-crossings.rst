@@ -31,7 +31,7 @@ ff_highrc_high_cold    ff       1.98   -40   high   14.1  -18.0  -14.1  1.45    
 
 Each figure is the worst over the nominal bench and every RFGND return,
 supply bond, reference return, reference current and Cin bottom plate of the
-rows, from ``make crossings`` of this release (extracted layout). The least
+rows, from ``make crossings`` of the fourth release (extracted core). The least
 headroom is 0.52 V for M1, 0.76 V for M2 and 0.63 V for Mb, and the reference
 source keeps 0.45 V or more of its supply at every crossing (op bench).
 
@@ -52,12 +52,15 @@ ff_highrc_high_hot (12.32 mW, the worst of 16 samples), and
 power_reference_range_mw with 120 uA of reference at ff_highrc_high_hot
 (12.92 mW) and ff_highrc_high_cold (12.19 mW). The reference range is stated
 at tt, where 120 uA gives 9.7 mW. The cases are recorded and listed in
-signoff/pending rather than mended. The wake bench at the fast and hot crossings ran after the others, on the
-final design (the same ``signoff sim studies/crossings.toml wake --corner
-CORNER`` commands as the target's). Its off current is 0.479 uA at
-ff_low_hot, 0.478 uA at ff_highrc_low_hot and 0.962 uA at ff_highrc_high_hot,
-under the 1 uA row with little margin at 1.98 V and 85 C, and the wake-up
-to 0.5 dB takes 383, 626 and 591 ns. It comes from M2,
+signoff/pending rather than mended.
+
+The wake bench at the fast and hot crossings ran again on the fifth release's
+extracted leaves, with the same ``signoff sim studies/crossings.toml wake
+--corner CORNER`` commands as the target's, while the tables above are from
+the fourth release. Its off current is 0.485 uA at ff_low_hot, 0.485 uA at
+ff_highrc_low_hot and 0.987 uA at ff_highrc_high_hot, under the 1 uA row with
+little margin at 1.98 V and 85 C, and the wake-up to 0.5 dB takes 418, 674
+and 640 ns. It comes from M2,
 whose source the tank clamp holds at VSS in power-down, so that the whole
 width of M2 leaks with the supply across it. At the sign-off corners it stays
 below 9 nA.

@@ -65,6 +65,16 @@ The table comes from `make signoff` of this release, as `.ci/run` ran it on a cl
 
 `make test` runs the tests of `rfmeasure`, of the model and of the kit facts that the design rests on. `make layout` draws the four leaves into `build/layout/LEAF.gds` with their LEF abstracts, `make model` compiles `model/lna.va` into `build/model/lna.osdi` with OpenVAF, and `make signoff` builds both and runs `signoff run` on every configuration in `signoff/`. `.ci/run` installs the packages, runs `make test` and `make signoff`, and prints `signoff/pending`.
 
+On 8 cores `.ci/run` on a clean clone of this release took 1695 s, of which the tests took 110 s. The times of the longest checks, as `signoff run` printed them in that log, were:
+
+| Configuration | Longest checks (s) |
+|---|---|
+| `lna` | spec 1252, faults 258 |
+| `cascode_bias` | drc 9, spec 4 |
+| `lna_core` | drc 10, spec 5, faults 5 |
+| `output_match` | drc 5, spec 2 |
+| `supply_decap` | drc 28, spec 6 |
+
 The sign-off is the command `signoff`, which the project needs and does not ship. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Runs made once and recorded, outside CI:

@@ -155,7 +155,7 @@ EN low puts the amplifier in power-down. ENB then opens Sref, so the reference a
 | supply current 0.75 to 1 us after EN falls | 1 max | 0.00016 | 0.003 | 0.007 | uA | extracted |
 <!-- end of table power_down -->
 
-In power-down the input looks into Lg, Cin and the closed Sg, and reflects most of a tone. The small-signal impedance comes from the sp bench at `enable=0`, and the impedance at +5 dBm from the fundamentals of the pad voltage and the source current in the transmit bench, both at the pad with its 150 fF. A transmitter that shares the antenna pin sees that impedance. At the four sign-off corners the off current is a few nanoamps, highest at ss_hot. It rises steeply with a fast process at 85 C, where M2 leaks with its whole width because the tank clamp holds its source at VSS. At ff and 85 C it reaches 0.48 uA at 1.62 V and 0.96 uA at 1.98 V with high passives (`make crossings` on the fourth release's extracted core, not run again on this release), close enough to the 1 uA limit that mismatch can take some parts past it. No mismatch run of the off current has been made there.
+In power-down the input looks into Lg, Cin and the closed Sg, and reflects most of a tone. The small-signal impedance comes from the sp bench at `enable=0`, and the impedance at +5 dBm from the fundamentals of the pad voltage and the source current in the transmit bench, both at the pad with its 150 fF. A transmitter that shares the antenna pin sees that impedance. At the four sign-off corners the off current is a few nanoamps, highest at ss_hot. It rises steeply with a fast process at 85 C, where M2 leaks with its whole width because the tank clamp holds its source at VSS. At ff and 85 C it reaches 0.49 uA at 1.62 V and 0.99 uA at 1.98 V with high passives (`signoff sim studies/crossings.toml wake --corner ff_highrc_high_hot`, the wake runs of `make crossings`, extracted layout), close enough to the 1 uA limit that mismatch can take some parts past it. No mismatch run of the off current has been made there.
 
 When EN rises, the reference charges the 2.5 pF mirror bypass through Sref and the gate of M1 follows through Rb into Cin and its own gate capacitance. The output stays far below its final level while G1 climbs to threshold, and then settles with the time constant of Rb into Cin and Cgs1, so the wake-up is longest at ss_hot and ss_cold. EN must be driven at all times, from VSS to VDD. A 10 kohm resistor and 0.5 pF to VSS filter it on chip, a time constant of 5 ns, short against the wake-up.
 
